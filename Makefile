@@ -1,0 +1,56 @@
+# stimpump: build, simulate and sign off
+
+PYTHON ?= python3
+VENV := build/venv
+BUILD := build/sequencer
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl sim test pytest signoff range-change deps clean
+
+all: rtl
+
+# sequencer netlist and its Icarus model for d_cosim
+rtl: $(BUILD)/sequencer.vvp
+
+$(BUILD)/sequencer_synth.v: rtl/sequencer.sv scripts/synth_sequencer.ys
+	mkdir -p $(BUILD)
+	yosys -q -s scripts/synth_sequencer.ys
+
+# d_cosim needs a timescale, which the written netlist lacks
+$(BUILD)/sequencer.vvp: $(BUILD)/sequencer_synth.v
+	(echo '`timescale 1ns/1ps'; cat $<) > $(BUILD)/sequencer_timed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ \
+	  $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v $(BUILD)/sequencer_timed.v
+
+# python tools for the tests and plots
+deps: $(VENV)/ok
+
+$(VENV)/ok:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest matplotlib
+	touch $@
+
+# whole circuit at tt, 9.0 V and 1 mA, with the plot of VOUT and stage clocks
+sim: rtl deps
+	signoff sim signoff/stimpump.toml regulation --corner tt --at vset=9 --at iload=0.001
+	$(VENV)/bin/python scripts/plot_sim.py build/signoff/stimpump.sim.regulation/spec/regulation/tt_iload_0.001_vset_9.0/regulation_waves.txt doc/vout_tt.png
+
+pytest: deps
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+	cat signoff/pending
+
+# 9.0 V to 5.0 V at no load, outside CI
+range-change: rtl
+	signoff sim signoff/stimpump.toml range_change --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+// Stage clock sequencer for the three-stage charge pump.
+//
+// Each VCO period is one slot, and every stage walks a 12-slot one-hot ring
+// from which its four clocks and two capacitor segments are registered. Stage
+// k+1 copies the ring of stage k one slot late, or, with align set, the next
+// ring value of stage 1, so all stages run on the same slots. A low en parks
+// every stage asynchronously in slot 0, and range and align are taken by
+// latches that are open only while parked.
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       range_i,
+    input  logic       align,
+    output logic [2:0] cka,
+    output logic [2:0] ckb,
+    output logic [2:0] cka2,
+    output logic [2:0] ckb2,
+    output logic [2:0] ga,
+    output logic [2:0] gb,
+    output logic       range_q
+);
+
+  localparam int Slots = 12;
+
+  logic             align_q;
+  logic [Slots-1:0] ring    [3];
+  logic [2:0]       seg_set_n;
+  logic [2:0]       seg_reset_n;
+
+  // settings, open while parked
+  always_latch begin
+    if (!en) begin
+      range_q = range_i;
+      align_q = align;
+    end
+  end
+
+  // slot rings
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) ring[0] <= Slots'(1);
+    else     ring[0] <= {ring[0][Slots-2:0], ring[0][Slots-1]};
+  end
+
+  for (genvar k = 1; k < 3; k++) begin : g_ring
+    always_ff @(posedge clk or negedge en) begin
+      if (!en)          ring[k] <= Slots'(1);
+      else if (align_q) ring[k] <= {ring[0][Slots-2:0], ring[0][Slots-1]};
+      else              ring[k] <= ring[k-1];
+    end
+  end
+
+  // Each clock is set on entering its first high slot and cleared on leaving
+  // its last, one slot after the ring, so every output is one gate from a flop.
+  for (genvar k = 0; k < 3; k++) begin : g_stage
+    always_ff @(posedge clk or negedge en) begin
+      if (!en) begin
+        cka[k] <= 1'b1;
+        ckb[k] <= 1'b1;
+        ga[k]  <= 1'b0;
+        gb[k]  <= 1'b0;
+      end else begin
+        cka[k] <= (ring[k][0] | cka[k]) & ~ring[k][7];
+        ckb[k] <= (ring[k][6] | ckb[k]) & ~ring[k][1];
+        ga[k]  <= (ring[k][8] | ga[k])  & ~ring[k][11];
+        gb[k]  <= (ring[k][2] | gb[k])  & ~ring[k][5];
+      end
+    end
+
+    // Segments park at range_q and stay low for the whole burst when it is 0.
+    assign seg_set_n[k]   = en | ~range_q;
+    assign seg_reset_n[k] = range_q;
+
+    always_ff @(posedge clk or negedge seg_set_n[k] or negedge seg_reset_n[k]) begin
+      if (!seg_reset_n[k]) begin
+        cka2[k] <= 1'b0;
+        ckb2[k] <= 1'b0;
+      end else if (!seg_set_n[k]) begin
+        cka2[k] <= 1'b1;
+        ckb2[k] <= 1'b1;
+      end else begin
+        cka2[k] <= (ring[k][0] | cka2[k]) & ~ring[k][7];
+        ckb2[k] <= (ring[k][6] | ckb2[k]) & ~ring[k][1];
+      end
+    end
+  end
+
+endmodule
