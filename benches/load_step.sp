@@ -11,7 +11,7 @@ ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vrangeset range_src 0 {rangebit*vdd}
 valignset align_src 0 0
 iload vout 0 pwl(0 0.1m {tstep} 0.1m {tstep+10n} 1m)
-.ic v(vout)={vset}
+.ic v(vout)={vset} v(xdut.xamp.zero)=1.0
 * the setting, for the settling script
 bsetting setting 0 v={vset}
 
@@ -22,5 +22,7 @@ bsetting setting 0 v={vset}
 .control
 run
 wrdata load_step_vout.txt v(vout) v(setting)
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

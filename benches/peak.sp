@@ -10,7 +10,7 @@ ven en_src 0 pwl(0 0 5n 0 5.2n {vdd} {tswitch} {vdd} {tswitch+0.2n} 0 {tswitch+5
 vrangeset range_src 0 {vdd}
 valignset align_src 0 pwl(0 0 {tswitch+20n} 0 {tswitch+20.2n} {vdd})
 iload vout 0 1m
-.ic v(vout)=9
+.ic v(vout)=9 v(xdut.xamp.zero)=1.0
 
 .save v(vout) i(vsupply)
 .tran 1n {tstop}
@@ -20,5 +20,7 @@ iload vout 0 1m
 .control
 run
 wrdata peak_current.txt i(vsupply)
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

@@ -1,7 +1,7 @@
 stimpump regulation from an output charged to its setting
 .param vset=9 iload=1m
 .param rangebit={vset > 7 ? 1 : 0}
-.param tstop=3u tfrom=1.5u
+.param tstop=2.2u tfrom=1.2u
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -10,8 +10,10 @@ stimpump regulation from an output charged to its setting
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 vrangeset range_src 0 {rangebit*vdd}
 valignset align_src 0 0
-iload vout 0 {iload}
-.ic v(vout)={vset}
+* load on once the wake delay has passed
+iload vout 0 pwl(0 0 160n 0 170n {iload})
+* compensation node near its operating point, so the loop starts close to it
+.ic v(vout)={vset} v(xdut.xamp.zero)=1.0
 
 .save v(vout) i(vsupply) i(vcore) v(xdut.cka0) v(xdut.cka1) v(xdut.cka2) v(xdut.clk) v(xdut.vctl) v(xdut.boost)
 .tran 1n {tstop}
@@ -30,5 +32,7 @@ iload vout 0 {iload}
 .control
 run
 wrdata regulation_waves.txt v(vout) v(xdut.cka0) v(xdut.cka1) v(xdut.cka2) v(xdut.vctl) v(xdut.boost)
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

@@ -27,8 +27,12 @@ module sequencer (
 
   logic             align_q;
   logic [Slots-1:0] ring    [3];
-  logic [2:0]       seg_set_n;
-  logic [2:0]       seg_reset_n;
+  logic             seg_set_n;
+  logic             seg_reset_n;
+
+  // Segments park at range_q and stay low for the whole burst when it is 0.
+  assign seg_set_n   = en | ~range_q;
+  assign seg_reset_n = range_q;
 
   // settings, open while parked
   always_latch begin
@@ -69,15 +73,11 @@ module sequencer (
       end
     end
 
-    // Segments park at range_q and stay low for the whole burst when it is 0.
-    assign seg_set_n[k]   = en | ~range_q;
-    assign seg_reset_n[k] = range_q;
-
-    always_ff @(posedge clk or negedge seg_set_n[k] or negedge seg_reset_n[k]) begin
-      if (!seg_reset_n[k]) begin
+    always_ff @(posedge clk or negedge seg_set_n or negedge seg_reset_n) begin
+      if (!seg_reset_n) begin
         cka2[k] <= 1'b0;
         ckb2[k] <= 1'b0;
-      end else if (!seg_set_n[k]) begin
+      end else if (!seg_set_n) begin
         cka2[k] <= 1'b1;
         ckb2[k] <= 1'b1;
       end else begin

@@ -56,7 +56,7 @@ def vco_curve(folder, env):
             "* bias diode sits in the amplifier", "xamp vref vref spare ibias en vdd 0 error_amp", "cspare spare 0 1p",
             "xvco vctl boost en ibias clk vdd 0 vco", "cclk clk 0 20f",
             ".save v(clk)", ".tran 20p 1.2u",
-            ".control", "set filetype=binary", "run", f"write vco{index}.raw", ".endc"]
+            ".control", "set filetype=binary", "run", f"write vco{index}.raw", "quit", ".endc"]
         data = rawfile.read(run(folder, f"vco{index}", lines))
         rates.append(frequency(data["time"], data["v(clk)"], env["vdd"] / 2, 0.35e-6))
     return np.array(VCTL), np.array(rates)
@@ -88,7 +88,7 @@ def pump_current(folder, env, vset, range_bit, slot_rate, vout):
     stop = 12 * STAGE_PERIODS * slot_time
     name = f"pump_{vset:g}v_{slot_rate / 1e6:.0f}mhz_{vout:.3f}v".replace(".", "p")
     lines += [(ROOT / "spice/pump_stage.spice").read_text(), "cwire1 pump1 0 100f", "cwire2 pump2 0 100f",
-              ".save i(vout)", f".tran 20p {stop:.6e}", ".control", "set filetype=binary", "run", f"write {name}.raw", ".endc"]
+              ".save i(vout)", f".tran 20p {stop:.6e}", ".control", "set filetype=binary", "run", f"write {name}.raw", "quit", ".endc"]
     data = rawfile.read(run(folder, name, lines))
     time, current = data["time"], -data["i(vout)"]
     inside = time >= stop / 2
@@ -103,7 +103,7 @@ def amplifier(folder, env, vctl_op, frequencies):
                           "xamp vref tap vctl ibias en vdd 0 error_amp", "vboost boost 0 0", "xvco vctl boost 0 ibias clk vdd 0 vco",
                           "cclk clk 0 20f"]
     sweep = run(folder, "amp_dc", base + ["vtap tap 0 1.2", ".dc vtap 1.17 1.23 0.05m",
-                                          ".control", "set filetype=binary", "run", "write amp_dc.raw", ".endc"])
+                                          ".control", "set filetype=binary", "run", "write amp_dc.raw", "quit", ".endc"])
     data = rawfile.read(sweep)
     tap, out = data["v(tap)"], data["v(vctl)"]
     order = np.argsort(out)
@@ -112,7 +112,7 @@ def amplifier(folder, env, vctl_op, frequencies):
     tap_op = float(np.interp(vctl_op, out[order], tap[order]))
     result = run(folder, "amp_ac", base + [f"vtap tap 0 dc {tap_op:.6f} ac 1",
                                           f".ac dec 40 {frequencies[0]:g} {frequencies[-1]:g}",
-                                          ".control", "set filetype=ascii", "run", "wrdata amp_ac.txt v(vctl)", ".endc"])
+                                          ".control", "set filetype=ascii", "run", "wrdata amp_ac.txt v(vctl)", "quit", ".endc"])
     rows = np.loadtxt(folder / "amp_ac.txt")
     gain = rows[:, 1] + 1j * rows[:, 2]
     return rows[:, 0], gain

@@ -99,7 +99,7 @@ def transient(folder, header, cells, texts, vdd, vddh, devices):
             ".ic v(vout)=0",
             ".save " + " ".join(f"v({node})" for node in nodes),
             f".tran 0.1n {STOP_US}u",
-            ".control", "set filetype=binary", "run", "write stress.raw", ".endc", ".end"]
+            ".control", "set filetype=binary", "run", "write stress.raw", "quit", ".endc", ".end"]
     return rawfile.read(ngspice.run(folder, "stress", "\n".join(deck)))
 
 
@@ -110,7 +110,7 @@ def open_divider(folder, header, cells, vdd, vddh):
             "ven en 0 0", "vrangeset rangeq 0 0",
             "xdivider vout tap rangeq en vddh vdd 0 divider",
             "* the amplifier and comparator gates on the tap", "ctap tap 0 50f",
-            ".op", ".control", "set filetype=binary", "run", "write open.raw", ".endc", ".end"]
+            ".op", ".control", "set filetype=binary", "run", "write open.raw", "quit", ".endc", ".end"]
     return rawfile.read(ngspice.run(folder, "open", "\n".join(deck)))
 
 

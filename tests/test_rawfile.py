@@ -7,7 +7,7 @@ import rawfile
 
 def test_reads_what_ngspice_wrote(tmp_path):
     deck = "\n".join(["* rc", "v1 in 0 pwl(0 0 1n 1)", "r1 in out 1k", "c1 out 0 1p", ".tran 10p 10n",
-                      ".control", "set filetype=binary", "run", "write rc.raw v(in) v(out)", ".endc"])
+                      ".control", "set filetype=binary", "run", "write rc.raw v(in) v(out)", "quit", ".endc"])
     data = rawfile.read(ngspice.run(tmp_path, "rc", deck))
     assert set(data) == {"time", "v(in)", "v(out)"}
     settled = data["v(out)"][data["time"] > 9e-9]
