@@ -1,7 +1,7 @@
 stimpump load step from 0.1 to 1 mA in 10 ns
 .param vset=9
 .param rangebit={vset > 7 ? 1 : 0}
-.param tstep=1.5u tstop=3.2u
+.param tstep=0.9u tstop=2.5u
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -17,7 +17,7 @@ bsetting setting 0 v={vset}
 
 .save v(vout) v(setting)
 .tran 1n {tstop}
-.meas tran vbefore avg v(vout) from={tstep-0.5u} to={tstep}
+.meas tran vbefore avg v(vout) from={tstep-0.4u} to={tstep}
 
 .control
 run

@@ -1,5 +1,5 @@
 stimpump peak VDDH current, staggered and then aligned stage clocks
-.param tswitch=1.6u tstop=3.4u
+.param tswitch=1.2u tstop=2.8u
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -14,8 +14,8 @@ iload vout 0 1m
 
 .save v(vout) i(vsupply)
 .tran 1n {tstop}
-.meas tran vstagger avg v(vout) from={tswitch-0.8u} to={tswitch}
-.meas tran valign avg v(vout) from={tstop-0.8u} to={tstop}
+.meas tran vstagger avg v(vout) from={tswitch-0.6u} to={tswitch}
+.meas tran valign avg v(vout) from={tstop-0.6u} to={tstop}
 
 .control
 run

@@ -1,7 +1,8 @@
 stimpump regulation from an output charged to its setting
 .param vset=9 iload=1m
 .param rangebit={vset > 7 ? 1 : 0}
-.param tstop=2.2u tfrom=1.2u
+* No load runs longer, since its transfers are microseconds apart and the pump idles between them.
+.param tstop={iload > 0 ? 2.2u : 8u} tfrom={iload > 0 ? 1.2u : 2u}
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice

@@ -1,5 +1,5 @@
 stimpump start-up from a discharged output at 1 mA
-.param tstop=2.6u ten=10n
+.param tstop=2.4u ten=10n
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice

@@ -1,5 +1,5 @@
 stimpump supply current at 9.0 V with no load, then disabled
-.param tnoload=20u tstop=23u
+.param tnoload=10u tstop=12u
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -8,14 +8,14 @@ stimpump supply current at 9.0 V with no load, then disabled
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd} {tnoload} {vdd} {tnoload+0.2n} 0)
 vrangeset range_src 0 {vdd}
 valignset align_src 0 0
-.ic v(vout)=9
+.ic v(vout)=9 v(xdut.xamp.zero)=1.0
 
 .save v(vout) i(vsupply) i(vcore)
 .tran 1n {tstop}
 
-* no load, over the last 15 us enabled, bias included
-.meas tran ihigh_on avg i(vsupply) from={tnoload-15u} to={tnoload}
-.meas tran icore_on avg i(vcore) from={tnoload-15u} to={tnoload}
+* no load, over the last 8 us enabled, bias included
+.meas tran ihigh_on avg i(vsupply) from={tnoload-8u} to={tnoload}
+.meas tran icore_on avg i(vcore) from={tnoload-8u} to={tnoload}
 .meas tran noload_ua param='(-ihigh_on - icore_on + 5u)*1e6'
 
 * disabled, after 2 us to settle

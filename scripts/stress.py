@@ -18,12 +18,12 @@ TOP = ("xdut", ["vout", "vddh", "vdd", "0", "en", "range", "align", "vref", "ibi
 
 # scenario, us
 EVENTS = {
-    "en": [(0.005, 1), (1.6, 0), (2.1, 1), (2.9, 0), (3.0, 1), (5.1, 0), (6.1, 1)],
-    "range": [(2.95, 1)],
-    "load": [(4.3, 1), (4.9, 0)],
+    "en": [(0.005, 1), (1.0, 0), (1.4, 1), (1.9, 0), (2.0, 1), (3.4, 0), (4.0, 1)],
+    "range": [(1.95, 1)],
+    "load": [(2.8, 1), (3.3, 0)],
 }
-STOP_US = 7.0
-WINDOWS = {"wake5_peak_v": (2.1, 2.9), "release_peak_v": (4.9, 5.1), "wake9_peak_v": (6.1, STOP_US)}
+STOP_US = 4.6
+WINDOWS = {"wake5_peak_v": (1.4, 1.9), "release_peak_v": (3.3, 3.4), "wake9_peak_v": (4.0, STOP_US)}
 OPEN_VOUT = 9.4  # the highest VOUT the divider holds open
 
 

@@ -32,7 +32,12 @@ XW3P wake_b wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * control current
 XMIN x vctl r1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRD r1 c vss sky130_fd_pr__res_xhigh_po w=0.69 l=11  $ 35 kohm, sets Kvco and still reaches the clamp at slow_cold
-XMBST x boost c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A hard boost edge charges node c from X in a few hundred ps and the ring runs
+* up to 45% fast for a few periods at fast_hot. The RC spreads it over about 5 ns,
+* so the shortest slot after a boost step is 1.48 ns there.
+XRBS boost bst_g vss sky130_fd_pr__res_xhigh_po w=0.35 l=28  $ 205 kohm
+XCBS bst_g vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ 22 fF, bottom plate on vss
+XMBST x bst_g c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCL1 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two copies of the IBIAS diode, 10 uA clamp
 XMCL2 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD x x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.25 mirrors within 10% over Vsd, l=0.15 does not
