@@ -17,10 +17,10 @@ $(BUILD)/sequencer_synth.v: rtl/sequencer.sv scripts/synth_sequencer.ys
 	mkdir -p $(BUILD)
 	yosys -q -s scripts/synth_sequencer.ys
 
-# d_cosim needs a timescale, which the written netlist lacks
+# d_cosim needs a timescale, which the written netlist lacks, and one top, which -s names
 $(BUILD)/sequencer.vvp: $(BUILD)/sequencer_synth.v
 	(echo '`timescale 1ns/1ps'; cat $<) > $(BUILD)/sequencer_timed.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s sequencer -o $@ \
 	  $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v $(BUILD)/sequencer_timed.v
 
 # python tools for the tests and plots

@@ -13,8 +13,8 @@ vrangeset range_src 0 {rangebit*vdd}
 valignset align_src 0 0
 * load on once the wake delay has passed
 iload vout 0 pwl(0 0 160n 0 170n {iload})
-* compensation node near its operating point, so the loop starts close to it
-.ic v(vout)={vset} v(xdut.xamp.zero)=1.0
+* compensation node near its operating point, so the loop starts close to it (at no load the VCO stops below about 0.63 V)
+.ic v(vout)={vset} v(xdut.xamp.zero)={iload > 0 ? 1.0 : 0.6}
 
 .save v(vout) i(vsupply) i(vcore) v(xdut.cka0) v(xdut.cka1) v(xdut.cka2) v(xdut.clk) v(xdut.vctl) v(xdut.boost)
 .tran 1n {tstop}

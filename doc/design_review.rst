@@ -98,3 +98,63 @@ First review
 
 Second review
 -------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status and fix
+     - Covered by
+   * - 12
+     - A load released from 1 mA to zero at 3.6 V overshoots, because only
+       the slow linear loop can stop the VCO, and a disable right after it
+       leaves the open disconnect holding the overshoot.
+     - stress_oxide
+     - Still open. No overshoot comparator is built yet. The stress run now
+       releases 1 mA and disables 100 ns later, and prints the peak.
+     - stress, ``release_peak_v``; listed in ``signoff/pending``
+   * - 13
+     - At RANGE = 0 the main node swings only VDDH x 10/22, which leaves the
+       output PMOS about its threshold of gate drive, so 5.0 V at 1 mA fails
+       at slow_cold.
+     - vout_accuracy
+     - Confirmed on the three-stage chain (0.19 mA at 5.0 V, slow_cold).
+       Still open. The suggested boosted PMOS gate refreshed to the stage
+       output puts about 2 VDDH on the PMOS oxide in a start-up, so it was
+       not taken.
+     - regulation at 5.0 V, 1 mA, slow_cold; listed in ``signoff/pending``
+   * - 14
+     - The divider follows the RANGE pin while the sequencer keeps the range
+       it latched, so a change while enabled sets the wrong packet size.
+     - accuracy, stuck output
+     - Fixed. The divider's range switch is driven from the sequencer's
+       latched range, so a change takes effect at the next wake.
+     - ``spice/stimpump.spice`` (``rangeq``); a test that toggles RANGE with
+       EN = 1 is not built yet and is listed
+   * - 15
+     - A no-load run that starts at the setting and spans only a couple of
+       transfers can pass while the output runs away, if the VCO has a rate
+       floor.
+     - vout_accuracy
+     - Not built yet. The VCO stops below about 0.8 V of control at tt, so
+       the amplifier can stop it, and the no-load runs last 8 us. A run that
+       starts 3% high is listed.
+     - regulation at no load; listed in ``signoff/pending``
+   * - 16
+     - The open disconnect's middle node leaks down to VDDH and the upper
+       PMOS then holds 5.8 V from gate to drain.
+     - stress_oxide
+     - Fixed. A weak diode chain from VOUT holds the middle node, and the
+       lower gate sits at half of VOUT in both states.
+     - stress prints ``open_oxide_v`` from the open divider's operating
+       point at VOUT = 9.4 V
+   * - 17
+     - The load step was run at 9.0 V only, while at 5.0 V the comparator
+       delay and the wait for the next transfer exceed 250 mV.
+     - load_step_excursion
+     - The step now also runs at 5.0 V, as two rows of the project's own.
+     - load_step at vset = 5, rows ``load_step_excursion_5v`` and
+       ``load_step_settle_5v``

@@ -51,12 +51,15 @@ XTB tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XSK second ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first stage, first falls when fb falls below thr
-XM1 diode fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.450 as=1.450 pd=10.58 ps=10.58
-XM2 first thr tail vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.450 as=1.450 pd=10.58 ps=10.58
+XM1 left fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.7 mV offset sigma for the pair
+XM2 right thr tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core cascodes keep the large drains of the pair off the fast nodes
+XCL diode vdd left vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR first vdd right vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 first diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, same density as the load so the trip point sits at the balance
+* second stage
 XM5 second first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * parked in the no-boost state

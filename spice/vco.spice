@@ -61,8 +61,8 @@ XPD2 poff en_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XPD3 nb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The pull-down starving current is 0.9 of the pull-up. Near balance each stage
-* trips close to mid-supply instead of at a threshold voltage, which halves the
-* spread of the top rate over corners; at 0.67 or 1.5 the spread is 1.5x again.
+* trips close to mid-supply instead of at a threshold voltage, and the top rate
+* spreads 1.15x over corners; with a ratio of 0.67 or 1.5 it spreads 1.5x.
 
 * ring stage 1, nand with wake
 XR1SP p1 x vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.25 ad=0.8265 as=0.8265 pd=6.28 ps=6.28  $ 1.4x XMPD, 13 uA at the top
