@@ -6,7 +6,7 @@ BUILD := build/sequencer
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl sim test pytest signoff range-change deps clean
+.PHONY: all rtl sim test pytest signoff deps clean
 
 all: rtl
 
@@ -47,10 +47,6 @@ signoff: rtl
 
 test: pytest signoff
 	cat signoff/pending
-
-# 9.0 V to 5.0 V at no load, outside CI
-range-change: rtl
-	signoff sim signoff/stimpump.toml range_change --corner tt
 
 clean:
 	rm -rf build

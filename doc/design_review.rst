@@ -88,7 +88,8 @@ First review
        (about 335 us).
      - outside the binding rows
      - None in this design. A switched bleed is a later mode.
-     - ``make range-change``, recorded in the datasheet
+     - a recorded range-change run, not built yet and listed in
+       ``signoff/pending``
    * - 11
      - VDDH removed while VOUT is charged: the division of the held voltage
        across the parked stages is not known.

@@ -90,7 +90,8 @@ def pump_current(folder, env, vset, range_bit, slot_rate, vout):
     lines += [(ROOT / "spice/pump_stage.spice").read_text(), "cwire1 pump1 0 100f", "cwire2 pump2 0 100f",
               ".save i(vout)", f".tran 20p {stop:.6e}", ".control", "set filetype=binary", "run", f"write {name}.raw", "quit", ".endc"]
     data = rawfile.read(run(folder, name, lines))
-    time, current = data["time"], -data["i(vout)"]
+    # the source sinks what the pump delivers, which ngspice counts positive into its + node
+    time, current = data["time"], data["i(vout)"]
     inside = time >= stop / 2
     if inside.sum() < 10:
         raise LoopError("the pump run has too few samples to average")

@@ -109,7 +109,7 @@ XLP9 sel9 sel5 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.
 XLP5 sel5 sel9 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * disconnect, each pmos in its own well
-XMU mid upper vout vout sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the stack drops under 2 mV at 3 uA
+XMU mid upper vout vout sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the stack drops 6 to 8 mV at 3 uA
 XML top lower mid mid sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wider, its gate drive is only 2.5 V at 5.0 V
 
 * lower gate
@@ -138,12 +138,12 @@ XH5 mid mid m4 m4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 p
 
 * upper gate
 XRU vout upper vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356.0 $ 10 Mohm, opens the stack in about 0.5 us
-XK1 k1 k1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, 3.0 to 3.7 V over three diodes
+XK1 k1 k1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, 2.8 to 3.5 V over three diodes
 XK2 k2 k2 k1 k1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK3 upper upper k2 k2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC upper lower sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on the lower gate, so its drain oxide holds 4.7 V while open
 XMS sink en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the stack closed with under 1 uA
-XCS sink vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF takes the channel charge of the sink gates, which would lift the floating node far above its rating
+XCS sink vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF absorbs the channel charge of the sink gates, which lifted the bare node to 13 V
 XMP sink pulse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong sink for about 90 ns after en rises
 
 * closing pulse
