@@ -67,7 +67,7 @@ All figures are from `signoff run signoff/stimpump.toml` on the schematics (the 
 | supply_noload | at most 150 uA | 40.7 uA (supply, tt) | met |
 | stress_oxide | at most 5.5 V | 5.52 V tt, 5.63 V slow_cold, 5.21 V fast_hot, an input NMOS gate to drain in the start-up (stress) | not met |
 | stress_vds | at most 10.5 V | 5.41 to 5.65 V (stress) | met |
-| loop_phase_margin | at least 45 deg | 74 deg tt, 87 deg slow_cold at 9.0 V, 1 mA; -64 deg tt, 12 deg slow_cold at 0.1 mA (loop, `signoff sim`); the 5.0 V points and fast_hot gave no figure | not met |
+| loop_phase_margin | at least 45 deg | 74 deg tt, 87 deg slow_cold at 9.0 V, 1 mA; -64 deg tt, 12 deg slow_cold at 0.1 mA (loop, `signoff sim`); no figure at 5.0 V, where 1 mA would need a 765 MHz VCO at tt, nor at fast_hot | not met |
 | model, logic, flow rows | | not built yet | open |
 
 The stress run also prints the largest source or drain to body forward bias (1.56 V, an input NMOS drain to its p-well, which returns the charge to the stage input as intended), the open divider's worst oxide at its operating point with VOUT at 9.4 V (4.70 V), and VOUT's peak after each wake with a charged output (5.02 V in the 5.0 V range, 9.23 V in the 9.0 V range) and after a 1 mA load release (9.19 V).
