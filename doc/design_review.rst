@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and a second reading of the plan followed. Each
-finding below was worked as a concrete failing case. The table keeps the case,
+The plan was reviewed before design work against the requirements and the
+plan alone, and was read a second time later. Each finding below was worked
+as a concrete failing case. The table keeps the case,
 its severity, what the design does about it and the run that shows it. A run
 named here is a bench of ``signoff/stimpump.toml``; its figures and status are
 in the README's results table and in ``signoff/pending``.
