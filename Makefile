@@ -6,16 +6,16 @@ BUILD := build/sequencer
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl sim test pytest signoff deps clean
+.PHONY: all rtl sim plots stage test pytest signoff deps clean
 
 all: rtl
 
 # sequencer netlist and its Icarus model for d_cosim
 rtl: $(BUILD)/sequencer.vvp
 
-$(BUILD)/sequencer_synth.v: rtl/sequencer.sv scripts/synth_sequencer.ys
+$(BUILD)/sequencer_synth.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	mkdir -p $(BUILD)
-	yosys -q -s scripts/synth_sequencer.ys
+	yosys -q -c scripts/synth_sequencer.tcl
 
 # d_cosim needs a timescale, which the written netlist lacks, and one top, which -s names
 $(BUILD)/sequencer.vvp: $(BUILD)/sequencer_synth.v
@@ -31,10 +31,20 @@ $(VENV)/ok:
 	$(VENV)/bin/pip install -q pytest matplotlib
 	touch $@
 
-# whole circuit at tt, 9.0 V and 1 mA, with the plot of VOUT and stage clocks
+# whole circuit at tt, 9.0 V and 1 mA, with the plot of VOUT and stage clocks in build/
+WAVES := build/signoff/stimpump.sim.regulation/spec/regulation/tt_iload_0.001_vset_9.0/regulation_waves.txt
+
 sim: rtl deps
 	signoff sim signoff/stimpump.toml regulation --corner tt --at vset=9 --at iload=0.001
-	$(VENV)/bin/python scripts/plot_sim.py build/signoff/stimpump.sim.regulation/spec/regulation/tt_iload_0.001_vset_9.0/regulation_waves.txt doc/vout_tt.png
+	$(VENV)/bin/python scripts/plot_sim.py $(WAVES) build/vout_tt.png
+
+# the committed plot, from the same run
+plots: sim
+	cp build/vout_tt.png doc/vout_tt.png
+
+# the pump chain alone at every corner, outside CI: current, peak ratio, packets, start-up stress
+stage: deps
+	signoff sim benches/stage.toml stage
 
 pytest: deps
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,4 +1,4 @@
-stimpump setpoint of divider and error amplifier
+stimpump setpoint of divider, error amplifier and regulation point
 .param vset=9
 .param rangebit={vset > 7 ? 1 : 0}
 .param mc_mm_switch=1
@@ -9,21 +9,29 @@ vrefsrc vref_src 0 1.2
 rref vref_src vref 1k
 ibias vdd ibias 5u
 ven en 0 {vdd}
+vwake wake 0 0
 vrangeset rangeq 0 {rangebit*vdd}
 
 xdivider vout tap rangeq en vddh vdd 0 divider
-xamp vref tap vctl ibias en vdd 0 error_amp
-xdroop vref tap boost en ibias vdd 0 droop_comp
-cboost boost 0 20f
+xwindow vref vreg tap boost stop wake en ibias vdd 0 window_comp
+xamp vreg tap vctl boost rangeq ibias en vdd 0 error_amp
+cboost boost 0 60f
+cstop stop 0 60f
 
-* Bench servo in place of VCO and pump: it moves VOUT until the control sits mid-range.
-* The poly string's model finds no DC operating point at 9 V, so the run starts from zero.
-bout vout 0 v={0.97*vset} + v(servo)
-bservo 0 servo i=2u*(v(vctl)-0.9)
+* bench servo in place of VCO and pump
+* The amplifier output is held at mid-range and the servo moves VOUT until the output current is zero,
+* so the 40 pF compensation, which the amplifier's few uS would take tens of microseconds to charge, plays no part.
+* The poly string's model finds no DC operating point at 9 V, so the run starts from an initial condition near the end point.
+* Wake is held low, so the window comparator loads the tap and the reference but does not steer the amplifier.
+vhold vctl 0 0.9
+bout vout 0 v={vset} + v(servo)
+bservo 0 servo i=30*i(vhold)
 cservo servo 0 1p
+.ic v(servo)=0 v(xamp.mid)=0.9 v(xamp.comp)=0.9
 
-.tran 10n 30u uic
-.meas tran vsettled avg v(vout) from=25u to=30u
+.tran 10n 2u uic
+.meas tran vsettled avg v(vout) from=1.5u to=2u
 .meas tran vout_err_pct param='(vsettled-vset)/vset*100'
-.meas tran vctl_end avg v(vctl) from=25u to=30u
+.meas tran vout_drift avg v(vout) from=1u to=1.5u
+.meas tran settle_pct param='(vsettled-vout_drift)/vset*100'
 .end

@@ -44,14 +44,39 @@ Well forward bias
 5.0 V at 1 mA at slow_cold
    With the 12 pF segment held low, a main node swings only about
    VDDH x 10/22 = 1.36 V at slow_cold, so the output PMOS, whose gate sits on
-   the other main node, has about its threshold of gate drive. The chain gives
-   0.19 mA at 5.0 V with a 40 MHz stage clock (0.55 mA at tt). This is open
-   and listed in ``signoff/pending``. A boosted PMOS gate refreshed to the stage
-   output would fix the drive but puts about twice VDDH on the PMOS oxide
-   during start-up, so it was not taken.
+   the other main node, has about its threshold of gate drive. The chain gave
+   0.19 mA at 5.0 V with a 40 MHz stage clock (0.55 mA at tt). Both segments
+   now swing in both ranges, three slots after their main capacitor, and the
+   chain gives 1.07 mA at 5.0 V with a 12.5 MHz stage clock at slow_cold
+   (``scripts/stage.py``).
 
-Error amplifier, droop comparator and divider
----------------------------------------------
+Segment held low costs efficiency at 9.0 V
+   While the segment's bottom plate was held at ground until its own edge, the
+   main edge lifted the main node against it and the segment driver sank that
+   charge to ground. At 9.0 V the main node then rose by only 10/22 of VDDH,
+   less than the output needed, so the first packet ran backwards (-9.3 pC,
+   then +39.3 pC at tt, 16.8 MHz) and the chain's efficiency at 9.0 V, 1 mA
+   fell to 38.6% at tt. The segment driver now pulls up on the segment clock
+   and pulls down on the main clock and leaves the plate open in between, so
+   the plate follows the node. The chain gives 49.7% at tt and 45.2% at
+   fast_hot.
+
+Boosted gate over a moving input
+   During a start-up the inputs of stages 2 and 3 swing by up to 3 V within a
+   slot. The 4 um refresh pair left a gate at the level its input had while it
+   was high, and the boost started from there, which put 5.38 V from gate to
+   drain on an input NMOS at tt. A 12 um refresh pair tracks the input and
+   holds the start-up oxide of the chain to 5.08 V at tt, 5.07 V at slow_cold
+   and 4.91 V at fast_hot at VDDH 3.6 V.
+
+Well junction at 5.0 V
+   With the segment open, a main node jumps all of VDDH at its edge, about
+   2.3 V above the stage output in the 5.0 V range. With 24 um well switches
+   the output PMOS source-to-well junction reached 0.58 V at slow_cold; 60 um
+   switches bring it to 0.46 V. Still above the 0.4 V budget.
+
+Error amplifier, comparators and divider
+---------------------------------------
 
 Amplifier current while disabled
    With its output pulled low and fb high, the amplifier drew 54 uA through
@@ -89,15 +114,79 @@ Tap 1.4% low after closing
    23 fF more on the top section fix it.
 
 Amplifier gain at a low output
-   The gain falls under 40 dB below about 0.46 V of output (0.64 V at
-   fast_hot), from the drift region of the g5v0d10v5 input pair at 1.2 V.
-   Not fixed, since the VCO stops below about 0.63 V at tt anyway.
+   The gain falls under 40 dB below about 0.46 V of output at slow_cold and
+   0.65 V at fast_hot, from the drift region of the g5v0d10v5 input pair.
+   Taking the pair from W/L = 0.5 to 0.125 did not move it, so the limit is
+   the drain and not the tail. At fast_hot the 0.1 mA points sit at 0.62 to
+   0.64 V, with 38.8 to 40.6 dB.
+
+Steering by comparator
+   A replica comparator switching a fixed 150 uA overshot the stop target by
+   140 mV at tt, because the replica's drain had to recharge before the
+   inverter flipped, and its reset device could not hold the node while boost
+   was high. Each side now steers with 20 to 80 times the difference between
+   replica and reference currents, slews at 4 to 8 V/us and settles onto its
+   target.
+
+Compensation resistor lengths
+   The first lengths assumed a lower sheet resistance. res_xhigh_po at
+   w = 0.35 um is about 7.3 kohm per um, so the resistors came out at 285 and
+   714 kohm, the crossover sat at a third of the stage clock and the margin
+   was 10 degrees at 9.0 V, 0.1 mA.
+
+Window thresholds above VREF
+   A string on VREF cannot give a stop threshold 2% above VREF. The
+   regulation point is taken at 75/77 of VREF from the comparator's string,
+   and the divider has 77 units, so both settings stay exact ratios.
+
+Comparator pair in triode
+   With the cascode gates on a string node near 0.95 V, the thick-oxide pair
+   had about 0.1 V across it and the first stage gained only 3. The cascodes
+   take their gate from VREF.
+
+Comparator threshold moved with the corner
+   A PMOS mirror load feeding a common-source second stage tripped where the
+   second stage matched its current sink, which moved the threshold by 2.7 to
+   5 mV between corners. Poly loads and a differential second stage now trip
+   at the first stage's balance, within 0.03% over corners.
+
+PMOS loads dominated the offset
+   The low-Vt PMOS loads gave a threshold sigma of 4.5 mV. Poly loads of
+   280 kohm replaced them.
+
+Disabled current through the parking devices
+   A pull-up on the mirror node and a pull-down on the output conducted
+   137 uA through the second-stage pair, whose gates sit at VDD while
+   disabled. They were removed, since with IBIAS off every branch is off and
+   wake holds the outputs low.
+
+Threshold dragged by the fast ramp
+   Coupling through the cascode gates and the pair's gate capacitance pulled
+   the boost threshold 1.6 mV along with a 1 mV/ns ramp and added about 2 ns
+   of delay. The cascodes moved to VREF and each threshold got a 1 pF MIM.
+
+Tap 4% low after closing
+   With the 10 uA string, the 350 fF tap load on the 18-unit tap left the tap
+   4.5% low at 100 ns. The top section got 132 fF of trim above the exact
+   ratio.
+
+Regulation point late at the wake
+   The comparator's string starts at VREF while disabled and takes about
+   300 ns to reach its ratio, through the coarse cells' own capacitance, so
+   the regulation point was still 0.6% off when a 150 ns wake delay ended. The
+   amplifier's proportional path turned that into 50 mV of VCO control, the
+   output overshot to 9.25 V at the wake, and the stop side threw the
+   compensation node to its stop target. Smaller tap filters left it 0.43%
+   off at 150 ns. The wake delay is now about 300 ns, where the regulation
+   point is within 0.08% (tt).
 
 Setpoint bench operating point
    A DC sweep of VOUT over the divider found no operating point: the poly
    model's voltage coefficients overflowed and left singular nodes in the
-   string. The setpoint bench now starts from zero and lets a bench servo move
-   VOUT until the amplifier output sits mid-range.
+   string. The setpoint bench holds the amplifier output at mid-range and
+   servoes VOUT, from an initial condition near its end point, to zero output
+   current, so the 40 pF compensation plays no part and a sample costs about
+   8 s of CPU.
 
 VCO
 ---
@@ -113,27 +202,76 @@ Unequal pull-up and pull-down currents in the ring
    of the pull-up brought the spread to 1.15.
 
 Offset subtracted from the control current
-   A large fixed offset kept the ring dead at fast_hot up to 0.9 V of control,
-   after which it rose at 4.5 GHz/V. The balanced ring needs only 0.5 to 2 uA
-   of offset, and the gain is now near 1 GHz/V at every corner.
+   A large fixed offset kept the ring dead at fast_hot up to 0.9 V of control.
+   With the exponential law the offset branch went altogether, and the
+   control device (thick-oxide NMOS in weak inversion) starves the ring
+   directly.
 
 Trim current at the clamp
    A trim current injected at the top clamp fought the control path and the
    ring barely ran at fast_hot. It was removed.
 
-Hard boost switch
-   Switching the clamp in at once made the first periods after a boost 45%
-   short at fast_hot (1.14 ns). An RC of 205 kohm and 22 fF on the boost gate
-   gives 1.48 ns. At tt the shortest period after a boost is still 1.38 ns,
-   under the 1.6 ns at which the logic is meant to be timed, so the flow must
-   cover about 1.35 ns at its fast corner.
+Top rate after the offset branch went
+   Without the offset branch the top rate was 426 MHz at slow_cold. The ring's
+   starving devices went from 1.4 to 1.7 times the mirror, which gives 490 MHz
+   at full control and 517 MHz under boost.
+
+Longer first buffer inverter
+   Lengthening the clock buffer's first inverter to L = 0.5 um, to cut its
+   crowbar current on slow ring edges, loaded the ring and slowed it by 5%. It
+   was put back. At fast_hot the VCO still draws 8.5 uA at 4 MHz.
+
+Knee below the clamp
+   The law is a decade per 108 to 157 mV up to about 100 MHz. At the 1 mA
+   points it flattens to 175 to 310 mV per decade, where the clamp and the
+   ring's own delay round the curve, so the crossover at 1 mA falls to 0.04 to
+   0.08 of the stage clock.
+
+Boost above the control top
+   Under boost the switch lifts the clamp's drain to about 1 V, so the top is
+   657 MHz at fast_hot against 606 MHz at full control. With 205 kohm on the
+   boost gate the shortest slot after a boost edge was 1.24 ns at fast_hot;
+   410 kohm gives 1.31 ns.
 
 One wide clamp device
    A single W = 8 um clamp ran 7% above twice the W = 4 um bias diode, from
    narrow-width effects. Two W = 4 um copies match it.
 
+Loop bench
+----------
+
+Ring oscillators in one deck
+   Twenty rings in one transient, one for each control voltage, ran for 19
+   CPU-minutes without finishing, because every ring's edges set the step for
+   all of them. One ring per run, with the step at a fiftieth of the expected
+   period, takes 3 to 10 s a point.
+
+Pump line extrapolated
+   A straight line of current through two rates gave 13 MHz for 0.1 mA at
+   9.0 V instead of about 20 MHz, because the charge per slot falls slightly
+   with the rate. Below the slower run the bench holds its charge per slot.
+
+Flat top
+   At the clamp the rate is flat within the measurement (567.9 then
+   567.8 MHz at fast_hot), and the rising-curve check failed. The law is taken
+   only up to where the curve stops rising.
+
 Whole-circuit benches
 ---------------------
+
+Poly resistors set the cost of a transient
+   The same 0.5 us of the whole circuit at tt took 145 s of CPU with the
+   kit's res_xhigh_po and 64 s with plain resistors of the same values, so
+   the 122 behavioural resistors of the first design cost more than half of
+   every run. The droop comparator's 40-unit string went with the window
+   comparator, and new blocks keep their poly count low.
+
+Wake overshoot from the initial condition
+   With the compensation node started at 0.95 V, above the 0.91 V that gives
+   the 1 mA rate at tt, the output rose to 9.35 V after the wake, the stop side
+   steered the node to its stop target, and the window was a boost-stop
+   relaxation with 340 mV of ripple. ``benches/operating_point.spice`` starts
+   the node at the control of the load's rate from the loop bench.
 
 Each analysis run twice
    In batch mode ngspice runs the netlist's analysis again after a

@@ -27,12 +27,6 @@ module sequencer (
 
   logic             align_q;
   logic [Slots-1:0] ring    [3];
-  logic             seg_set_n;
-  logic             seg_reset_n;
-
-  // Segments park at range_q and stay low for the whole burst when it is 0.
-  assign seg_set_n   = en | ~range_q;
-  assign seg_reset_n = range_q;
 
   // settings, open while parked
   always_latch begin
@@ -58,31 +52,24 @@ module sequencer (
 
   // Each clock is set on entering its first high slot and cleared on leaving
   // its last, one slot after the ring, so every output is one gate from a flop.
+  // A segment rises three slots after its main clock and falls with it, so
+  // each transfer lands as two packets inside the same PMOS window.
   for (genvar k = 0; k < 3; k++) begin : g_stage
     always_ff @(posedge clk or negedge en) begin
       if (!en) begin
-        cka[k] <= 1'b1;
-        ckb[k] <= 1'b1;
-        ga[k]  <= 1'b0;
-        gb[k]  <= 1'b0;
-      end else begin
-        cka[k] <= (ring[k][0] | cka[k]) & ~ring[k][7];
-        ckb[k] <= (ring[k][6] | ckb[k]) & ~ring[k][1];
-        ga[k]  <= (ring[k][8] | ga[k])  & ~ring[k][11];
-        gb[k]  <= (ring[k][2] | gb[k])  & ~ring[k][5];
-      end
-    end
-
-    always_ff @(posedge clk or negedge seg_set_n or negedge seg_reset_n) begin
-      if (!seg_reset_n) begin
+        cka[k]  <= 1'b1;
+        ckb[k]  <= 1'b1;
         cka2[k] <= 1'b0;
-        ckb2[k] <= 1'b0;
-      end else if (!seg_set_n) begin
-        cka2[k] <= 1'b1;
         ckb2[k] <= 1'b1;
+        ga[k]   <= 1'b0;
+        gb[k]   <= 1'b0;
       end else begin
-        cka2[k] <= (ring[k][0] | cka2[k]) & ~ring[k][7];
-        ckb2[k] <= (ring[k][6] | ckb2[k]) & ~ring[k][1];
+        cka[k]  <= (ring[k][0] | cka[k])  & ~ring[k][7];
+        ckb[k]  <= (ring[k][6] | ckb[k])  & ~ring[k][1];
+        cka2[k] <= (ring[k][3] | cka2[k]) & ~ring[k][7];
+        ckb2[k] <= (ring[k][9] | ckb2[k]) & ~ring[k][1];
+        ga[k]   <= (ring[k][8] | ga[k])   & ~ring[k][11];
+        gb[k]   <= (ring[k][2] | gb[k])   & ~ring[k][5];
       end
     end
   end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that ngspice's measures can't take: the 2 ns peak supply current and the load-step settling."""
+"""Figures that ngspice's measures can't take: the 2 ns peak supply current, load-step settling and the mean over whole packet periods."""
 import argparse
 import sys
 
@@ -54,11 +54,12 @@ def peak(args):
     return {"peak_stagger_ma": stagger * 1e3, "peak_align_ma": aligned * 1e3, "peak_ratio": stagger / aligned}
 
 
-def settling(time, vout, step, vset, band_pct=3.0):
-    """Largest error after the step in percent, and the time after it until VOUT stays inside the band."""
-    after = time >= step
-    if not after.any():
-        raise MeasureError(f"the run ends before the step at {step:g} s")
+def settling(time, vout, step, vset, stop=None, band_pct=3.0):
+    """Largest error from the step to stop in percent, and the time after the step until VOUT stays inside the band."""
+    stop = time[-1] if stop is None else stop
+    after = (time >= step) & (time <= stop)
+    if not after.any() or stop <= step:
+        raise MeasureError(f"no samples between the event at {step:g} s and {stop:g} s")
     error = np.abs(vout[after] - vset) / vset * 100
     outside = np.nonzero(error > band_pct)[0]
     settle = 0.0 if outside.size == 0 else time[after][outside[-1]] - step
@@ -67,10 +68,66 @@ def settling(time, vout, step, vset, band_pct=3.0):
 
 def step(args):
     time, (vout, setting) = read_wrdata(args.file, vectors=2)
-    excursion, settle, unsettled = settling(time, vout, args.step, float(setting[0]))
+    events = [("", args.step, args.release)]
+    if args.release is not None:
+        if args.release <= args.step:
+            raise MeasureError("the release must come after the step")
+        events.append(("release_", args.release, None))
+    figures = {}
+    for prefix, start, stop in events:
+        excursion, settle, unsettled = settling(time, vout, start, float(setting[0]), stop)
+        if unsettled:
+            print(f"note: VOUT is still outside 3% when the {prefix or 'step_'}window ends, so {prefix}settle_us is only a lower bound")
+        figures.update({f"{prefix}excursion_pct": excursion, f"{prefix}settle_us": settle})
+    return figures
+
+
+def startup(args):
+    time, (vout, setting) = read_wrdata(args.file, vectors=2)
+    _, settle, unsettled = settling(time, vout, args.start, float(setting[0]), band_pct=args.band)
     if unsettled:
-        print(f"note: VOUT is still outside 3% when the run ends, so settle_us is only a lower bound")
-    return {"excursion_pct": excursion, "settle_us": settle}
+        raise MeasureError(f"VOUT is outside {args.band:g}% when the run ends, so the start-up is longer than the run")
+    return {"startup_us": settle}
+
+
+def packet_starts(time, vout, slope=10e6):
+    """Times at which VOUT starts to rise faster than slope (V/s), one for each charge packet."""
+    rising = np.diff(vout) / np.diff(time) > slope
+    starts = np.nonzero(rising & ~np.concatenate(([False], rising[:-1])))[0]
+    return time[starts]
+
+
+def packet_mean(time, vout, start):
+    """Mean of VOUT over the whole packet periods after start, trough to trough, and how many there were."""
+    edges = packet_starts(time, vout)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two charge packets after {start:g} s, so no whole packet period to average")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    mean = np.trapezoid(vout[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return float(mean), edges.size - 1
+
+
+def mean(args):
+    time, (vout, setting, start) = read_wrdata(args.file, vectors=3)
+    mean, periods = packet_mean(time, vout, float(start[0]))
+    print(f"note: mean over {periods} whole packet periods")
+    vset = float(setting[0])
+    return {"vout_mean_v": mean, "vout_err_pct": (mean - vset) / vset * 100}
+
+
+def supply(args):
+    time, (vout, drawn_high, drawn_core, start) = read_wrdata(args.file, vectors=4)
+    edges = packet_starts(time, vout)
+    edges = edges[edges >= float(start[0])]
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two charge packets after {float(start[0]):g} s, so no whole packet period to average")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    span = time[inside][-1] - time[inside][0]
+    # the sources' currents are negative while they deliver; the bias comes from the SoC on VDD
+    total = -(np.trapezoid(drawn_high[inside], time[inside]) + np.trapezoid(drawn_core[inside], time[inside])) / span
+    print(f"note: supply averaged over {edges.size - 1} whole packet periods")
+    return {"noload_ua": (total + args.bias) * 1e6}
 
 
 def main(argv=None):
@@ -85,7 +142,20 @@ def main(argv=None):
     two = commands.add_parser("step")
     two.add_argument("file")
     two.add_argument("--step", type=float, required=True, help="time of the load step, s")
+    two.add_argument("--release", type=float, help="time of the load release, which ends the step's window, s")
     two.set_defaults(run=step)
+    four = commands.add_parser("startup")
+    four.add_argument("file")
+    four.add_argument("--start", type=float, required=True, help="time of the enable edge, s")
+    four.add_argument("--band", type=float, default=2.0, help="band around the setting, %%")
+    four.set_defaults(run=startup)
+    five = commands.add_parser("supply", help="VOUT, the VDDH and VDD source currents and the window's start")
+    five.add_argument("file")
+    five.add_argument("--bias", type=float, default=5e-6, help="bias current into the macro, A")
+    five.set_defaults(run=supply)
+    three = commands.add_parser("mean", help="VOUT, its setting and the window's start, as the regulation deck writes them")
+    three.add_argument("file")
+    three.set_defaults(run=mean)
     args = parser.parse_args(argv)
     try:
         figures = args.run(args)

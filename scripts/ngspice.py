@@ -19,3 +19,13 @@ def run(folder, name, text):
     if done.returncode != 0 or FAILED.search(output):
         raise SimulationError(f"ngspice failed on {deck}; see {folder / (name + '.log')}")
     return folder / f"{name}.raw"
+
+
+def run_raw(folder, name, lines):
+    """Run the deck's analysis once and write every saved vector to NAME.raw, whose path it returns."""
+    # batch mode runs the analysis again after a .control block unless the block quits
+    control = [".control", "set filetype=binary", "run", f"write {name}.raw", "quit", ".endc"]
+    path = run(folder, name, "\n".join([*lines, *control]))
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path.name}; see {folder / (name + '.log')}")
+    return path

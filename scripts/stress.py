@@ -16,14 +16,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["spice/stimpump.spice", "spice/pump_stage.spice", "spice/sequencer_cosim.spice"]
 TOP = ("xdut", ["vout", "vddh", "vdd", "0", "en", "range", "align", "vref", "ibias"], "stimpump")
 
-# scenario, us
+# scenario, us: start-up in the 5.0 V range, a disable and a wake there, a wake into the
+# 9.0 V range, a 1 mA load released just before a disable, and a wake with a charged output
 EVENTS = {
-    "en": [(0.005, 1), (1.0, 0), (1.4, 1), (1.9, 0), (2.0, 1), (3.4, 0), (4.0, 1)],
-    "range": [(1.95, 1)],
-    "load": [(2.8, 1), (3.3, 0)],
+    "en": [(0.005, 1), (0.8, 0), (0.9, 1), (1.5, 0), (1.6, 1), (2.9, 0), (3.0, 1)],
+    "range": [(1.55, 1)],
+    "load": [(2.5, 1), (2.8, 0)],
 }
-STOP_US = 4.6
-WINDOWS = {"wake5_peak_v": (1.4, 1.9), "release_peak_v": (3.3, 3.4), "wake9_peak_v": (4.0, STOP_US)}
+STOP_US = 3.6
+WINDOWS = {"wake5_peak_v": (0.9, 1.5), "release_peak_v": (2.8, 2.9), "wake9_peak_v": (3.0, STOP_US)}
 OPEN_VOUT = 9.4  # the highest VOUT the divider holds open
 
 
@@ -98,9 +99,8 @@ def transient(folder, header, cells, texts, vdd, vddh, devices):
             f"iload vout 0 {pwl(EVENTS['load'], 1e-3, edge_ns=10)}",
             ".ic v(vout)=0",
             ".save " + " ".join(f"v({node})" for node in nodes),
-            f".tran 0.1n {STOP_US}u",
-            ".control", "set filetype=binary", "run", "write stress.raw", "quit", ".endc", ".end"]
-    return rawfile.read(ngspice.run(folder, "stress", "\n".join(deck)))
+            f".tran 0.1n {STOP_US}u"]
+    return rawfile.read(ngspice.run_raw(folder, "stress", deck))
 
 
 def open_divider(folder, header, cells, vdd, vddh):
@@ -110,8 +110,8 @@ def open_divider(folder, header, cells, vdd, vddh):
             "ven en 0 0", "vrangeset rangeq 0 0",
             "xdivider vout tap rangeq en vddh vdd 0 divider",
             "* the amplifier and comparator gates on the tap", "ctap tap 0 50f",
-            ".op", ".control", "set filetype=binary", "run", "write open.raw", "quit", ".endc", ".end"]
-    return rawfile.read(ngspice.run(folder, "open", "\n".join(deck)))
+            ".op"]
+    return rawfile.read(ngspice.run_raw(folder, "open", deck))
 
 
 def peaks(vectors):

@@ -21,9 +21,9 @@ xcout9 vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * regulation
 xdivider vout tap rangeq en vddh vdd vss divider
-xamp vref tap vctl ibias en vdd vss error_amp
-xdroop vref tap boost en ibias vdd vss droop_comp
-xvco vctl boost en ibias clk vdd vss vco
+xamp vreg tap vctl boost rangeq ibias en vdd vss error_amp
+xwindow vref vreg tap boost stop wake en ibias vdd vss window_comp
+xvco vctl boost stop en ibias clk wake vdd vss vco
 
 * sequencer; its pins carry the inverted stage clocks
 xsequencer clk en range align cka0 cka1 cka2 ckb0 ckb1 ckb2 sega0 sega1 sega2 segb0 segb1 segb2
@@ -37,6 +37,9 @@ cwire_vout vout vss 200f
 cwire_tap tap vss 30f
 cwire_vctl vctl vss 30f
 cwire_boost boost vss 20f
+cwire_stop stop vss 20f
+cwire_wake wake vss 20f
+cwire_vreg vreg vss 30f
 cwire_clk clk vss 30f
 cwire_rangeq rangeq vss 20f
 

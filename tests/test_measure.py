@@ -70,3 +70,98 @@ def test_window_outside_the_run_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "i.txt", time, current)
     assert measure.main(["peak", str(tmp_path / "i.txt"), "--switch", "2e-6", "--stop", "5e-6", "--window", "1e-6"]) == 1
     assert "not inside the run" in capsys.readouterr().err
+
+
+def step_and_release(dip, rise):
+    time = np.linspace(0, 3e-6, 3001)
+    vout = np.full(time.size, 9.0)
+    down = (time > 1e-6) & (time < 1.4e-6)
+    up = (time > 2e-6) & (time < 2.4e-6)
+    vout[down] -= dip * np.sin(np.pi * (time[down] - 1e-6) / 0.4e-6)
+    vout[up] += rise * np.sin(np.pi * (time[up] - 2e-6) / 0.4e-6)
+    return time, vout
+
+
+@pytest.mark.parametrize("dip, rise", [(0.5, 0.3), (0.3, 0.5)])
+def test_step_and_release_are_judged_apart(tmp_path, capsys, dip, rise):
+    time, vout = step_and_release(dip, rise)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "1e-6", "--release", "2e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["excursion_pct"]) == pytest.approx(dip / 9 * 100, rel=1e-3)
+    assert float(figures["release_excursion_pct"]) == pytest.approx(rise / 9 * 100, rel=1e-3)
+    # outside 3% (0.27 V) while the sine is above 0.27 of its amplitude
+    for name, amplitude in (("settle_us", dip), ("release_settle_us", rise)):
+        expected = 0.4 * (1 - np.arcsin(0.27 / amplitude) / np.pi)
+        assert float(figures[name]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_release_before_the_step_fails(tmp_path, capsys):
+    time, vout = step_and_release(0.5, 0.3)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "2e-6", "--release", "1e-6"]) == 1
+    assert "after the step" in capsys.readouterr().err
+
+
+def sawtooth(start_level, packet, period, stop=10e-6):
+    """VOUT falling 0.05 V/us between packets of the given height, the first packet at one period."""
+    time = np.arange(0, stop, 1e-9)
+    vout = start_level - 0.05e6 * time
+    for edge in np.arange(period, stop, period):
+        vout[time >= edge] += np.clip((time[time >= edge] - edge) / 2e-9, 0, 1) * packet
+    return time, vout
+
+
+def test_mean_over_whole_packet_periods(tmp_path, capsys):
+    # a packet of 0.15 V every 3 us against 0.05 V/us, so the sawtooth runs from 9.0 V down to 8.85 V
+    time, vout = sawtooth(9.0, 0.15, 3e-6)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), np.zeros(time.size))
+    assert measure.main(["mean", str(tmp_path / "v.txt")]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
+    mean, periods = measure.packet_mean(time, vout, 0)
+    assert periods == 2 and "2 whole packet periods" in out
+    # trough to trough: 2 ns of rise, then the ramp from 9.0 V down to the next trough
+    assert mean == pytest.approx(9.0 - 0.075, abs=2e-3)
+    assert float(figures["vout_err_pct"]) == pytest.approx((mean - 9) / 9 * 100, rel=1e-6)
+
+
+def test_mean_after_the_window_start_only(tmp_path, capsys):
+    # packets at 3 and 6 us, window from 4 us: one packet left, so no whole period
+    time, vout = sawtooth(9.0, 0.15, 3e-6, stop=8e-6)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), np.full(time.size, 4e-6))
+    assert measure.main(["mean", str(tmp_path / "v.txt")]) == 1
+    assert "fewer than two charge packets" in capsys.readouterr().err
+
+
+def test_startup_counts_an_overshoot(tmp_path, capsys):
+    # rises to 9.4 V at 1 us, then falls inside 2% (9.18 V) at 1.5 us
+    time = np.linspace(0, 3e-6, 3001)
+    vout = np.interp(time, [0, 1e-6, 2e-6, 3e-6], [0, 9.4, 8.96, 9.0])
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "1e-8"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    crossing = 1e-6 + (9.4 - 9.18) / (9.4 - 8.96) * 1e-6
+    assert float(figures["startup_us"]) == pytest.approx((crossing - 1e-8) * 1e6, abs=2e-3)
+
+
+def test_startup_unsettled_at_the_end_fails(tmp_path, capsys):
+    time = np.linspace(0, 2e-6, 2001)
+    vout = np.interp(time, [0, 2e-6], [0, 8.7])
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "0"]) == 1
+    assert "longer than the run" in capsys.readouterr().err
+
+
+def test_supply_over_whole_packet_periods(tmp_path, capsys):
+    # 40 uA from VDDH during each 2 ns packet of a 3 us period, 20 uA from VDD throughout, 5 uA of bias
+    time, vout = sawtooth(9.0, 0.15, 3e-6)
+    busy = np.zeros(time.size, dtype=bool)
+    for edge in (3e-6, 6e-6, 9e-6):
+        busy |= (time >= edge) & (time < edge + 2e-9)
+    high = np.where(busy, -40e-6 * 3e-6 / 2e-9, 0.0)
+    write_wrdata(tmp_path / "s.txt", time, vout, high, np.full(time.size, -20e-6), np.zeros(time.size))
+    assert measure.main(["supply", str(tmp_path / "s.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # packets at 3 and 6 us open and close the window, which holds one whole burst
+    assert float(figures["noload_ua"]) == pytest.approx(40 + 20 + 5, rel=0.02)

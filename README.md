@@ -6,13 +6,13 @@ stimpump is an on-chip positive high-voltage supply for the electrode drivers of
               VREF    RANGE                      EN  ALIGN  RANGE
                 |       |                         |    |      |
    VOUT --[divider]--+--+--> error_amp ---+--> vco --> sequencer (12 slots, VDD)
-     ^   (open when  |        (VDD)       |   (VDD)        |  18 stage clocks
-     |    EN = 0)    +--> droop_comp -----+                 v
+     ^   (open when  |        (VDD)    ^  |   (VDD)        |  18 stage clocks
+     |    EN = 0)    +--> window_comp -+--+ boost, stop    v
    VOUT <-- stage 3 <-- stage 2 <-- stage 1 <-- VDDH (2 nH, 0.5 ohm)
-            (each pump_stage holds its six clock_driver, flying and gate capacitors)
+            (each pump_stage holds its six drivers, flying and gate capacitors)
 ```
 
-Three cross-coupled stages are driven by four-phase non-overlapping clocks. Regulation is pulse-frequency: a five-transistor OTA compares the divided output with VREF and sets the starving current of a five-stage ring VCO, whose period is one slot of the sequencer's twelve-slot stage period. A droop comparator forces the VCO to its top rate when VOUT falls 2.5% below its setting. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
+Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each branch's flying capacitor is split into a 10 pF main and a 12 pF segment, and the segment's bottom plate rises three slots after the main plate's, so each transfer lands as two packets and each VDDH edge charges about half the capacitance. Regulation is pulse-frequency. A five-transistor OTA compares the divided output with a regulation point at 75/77 of VREF and sets the control of a five-stage ring VCO, whose rate rises about a decade per 110 to 160 mV, so the loop's crossover follows the stage clock from 0.1 to 1 mA. The compensation resistor is switched with the latched range. A window comparator on the same tap pulls the VCO to its top rate when the output falls 1.5% below its setting, and steers the compensation node up meanwhile; it halts the VCO when the output rises 2% above. A wake delay of about 300 ns holds the VCO and gates both comparator outputs until the divider and the regulation point have settled. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
 
 ## Ports
 
@@ -25,20 +25,20 @@ Three cross-coupled stages are driven by four-phase non-overlapping clocks. Regu
 | EN | VDD logic | 1 runs the macro; 0 parks every switch, stops the VCO and opens the divider |
 | RANGE | VDD logic | output setting, taken by the sequencer while parked; the divider follows the latched value, so a change takes effect at the next wake |
 | ALIGN | VDD logic, test | 1 aligns the three stages, taken while parked |
-| VREF | analog input | 1.200 V from the SoC reference |
+| VREF | analog input | 1.200 V from the SoC reference, loaded by about 1.5 uA while EN = 1 |
 | IBIAS | analog input | 5 uA into the macro, off while EN = 0 |
 
 ## Blocks
 
 | block | file |
 |---|---|
-| pump stage | `spice/pump_stage.spice` |
+| pump stage, with its segment drivers | `spice/pump_stage.spice` |
 | clock drivers, main and gate size | `spice/clock_driver.spice` |
-| error amplifier | `spice/error_amp.spice` |
-| droop comparator | `spice/droop_comp.spice` |
+| error amplifier with boost steering | `spice/error_amp.spice` |
+| window comparator and regulation point | `spice/window_comp.spice` |
 | VCO with wake delay | `spice/vco.spice` |
 | divider, range switch, disconnect | `spice/divider.spice` |
-| sequencer | `rtl/sequencer.sv`, synthesised by `scripts/synth_sequencer.ys` |
+| sequencer | `rtl/sequencer.sv`, synthesised by `scripts/synth_sequencer.tcl` |
 | sequencer in ngspice (d_cosim with Icarus) | `spice/sequencer_cosim.spice` |
 | top level | `spice/stimpump.spice` |
 
@@ -83,7 +83,9 @@ The project's sign-off is `signoff`, a tool installed on the machine (`signoff h
 On a fresh machine with the kits and tools installed:
 
 ```
-make sim     # whole circuit at tt, 9.0 V and 1 mA, and doc/vout_tt.png
+make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
+make plots   # the same run, copied to doc/vout_tt.png
+make stage   # the pump chain alone at every corner, outside CI
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
