@@ -1,6 +1,6 @@
 stimpump supply current at 9.0 V with no load, then disabled
 .param vset=9 iload=0
-.param tnoload=9u tstop=11u
+.param tnoload=9u tstop=12u
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -19,7 +19,7 @@ valignset align_src 0 0
 .meas tran icore_on avg i(vcore) from={tnoload-8u} to={tnoload}
 .meas tran noload_ua param='(-ihigh_on - icore_on + 5u)*1e6'
 
-* disabled, after 1 us to settle
+* disabled, after 2 us to settle
 .meas tran ihigh_off avg i(vsupply) from={tstop-1u} to={tstop}
 .meas tran icore_off avg i(vcore) from={tstop-1u} to={tstop}
 .meas tran disabled_ua param='(abs(ihigh_off) + abs(icore_off))*1e6'

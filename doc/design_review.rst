@@ -100,6 +100,10 @@ First review
 Second review
 -------------
 
+The first design was measured at its landing and the revised plan was read
+again against those figures. Findings 12 to 20 come from the measurements and
+21 to 25 from the reading of the revised plan.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24
@@ -107,55 +111,129 @@ Second review
    * - #
      - Failing case
      - Severity
-     - Status and fix
+     - Fix and status
      - Covered by
    * - 12
-     - A load released from 1 mA to zero at 3.6 V overshoots, because only
-       the slow linear loop can stop the VCO, and a disable right after it
-       leaves the open disconnect holding the overshoot.
-     - stress_oxide
-     - Still open. No overshoot comparator is built yet. The stress run now
-       releases 1 mA and disables 100 ns later, and prints the peak.
-     - stress, ``release_peak_v``; listed in ``signoff/pending``
+     - The 12 pF segment held low at RANGE = 0 divides the main node's swing
+       to 10/22 of VDDH, so 5.0 V at 1 mA misses by 32% at tt and 71% at
+       slow_cold.
+     - vout_accuracy, 5.0 V load step
+     - Both segments swing in both ranges, three slots after their main
+       capacitor. STATUS12
+     - regulation and load_step at vset = 5, every corner
    * - 13
-     - At RANGE = 0 the main node swings only VDDH x 10/22, which leaves the
-       output PMOS about its threshold of gate drive, so 5.0 V at 1 mA fails
-       at slow_cold.
-     - vout_accuracy
-     - Confirmed on the three-stage chain (0.19 mA at 5.0 V, slow_cold).
-       Still open. The suggested boosted PMOS gate refreshed to the stage
-       output puts about 2 VDDH on the PMOS oxide in a start-up, so it was
-       not taken.
-     - regulation at 5.0 V, 1 mA, slow_cold; listed in ``signoff/pending``
+     - With a linear VCO law the 0.1 mA point sits in the VCO's dead zone,
+       the averaged margin is -64 degrees at tt and the whole circuit runs a
+       relaxation cycle.
+     - loop_phase_margin
+     - Exponential VCO law, continuous down to the 0.1 mA rate at fast_hot.
+       STATUS13
+     - loop at 0.1 and 1 mA in both ranges
    * - 14
+     - A 1 to 0.1 mA release overshoots +5.7% at tt and 9.0 V, because only
+       the linear loop can slow the VCO.
+     - release, open disconnect at a disable
+     - Stop side of the window comparator at about 2% high. STATUS14
+     - load_step rows ``load_release_*``; stress ``release_peak_v``
+   * - 15
+     - The amplifier output slews 0.33 V/us from low after a wake, so start-up
+       hangs about 2.5% low for microseconds.
+     - startup
+     - The window comparator steers the compensation node while tripped.
+       STATUS15
+     - startup at every corner
+   * - 16
+     - A 2.5% droop trip plus comparator, VCO and sequencer delays lets the
+       load step reach 5.8 to 8.8% at 9.0 V and 15 to 75% at 5.0 V.
+     - load_step_excursion
+     - Boost at about 1.5% low within 10 ns at slow_cold. STATUS16
+     - load_step in both ranges; window rows
+   * - 17
+     - In the first periods of a start-up a boosted input-NMOS gate sits VDDH
+       above a main node that has not risen (5.52 V tt, 5.63 V slow_cold).
+     - stress_oxide
+     - STATUS17
+     - stress at every corner
+   * - 18
+     - Driver edges and transfers run into the next slot at the 1 mA rate at
+       slow_cold, so the staggered peaks overlap (ratio 0.745).
+     - peak_ratio
+     - STATUS18
+     - peak at every corner
+   * - 19
+     - The regulation and peak windows followed the wake's overshoot, so their
+       means were taken on a settling tail.
+     - every regulation figure
+     - Runs start at the operating point (``benches/operating_point.spice``)
+       and judge windows in steady state. STATUS19
+     - regulation and peak
+   * - 20
+     - A clean clone's CI took 87 minutes and 529 CPU-minutes with ten runs
+       cut at their limit.
+     - CI cannot land
+     - Each bench budgeted in simulated microseconds. STATUS20
+     - the README's CPU table
+   * - 21
+     - Every transfer carries about C D whatever the load, so with the whole
+       22 pF swinging at once the 5.0 V sawtooth is 6.9% at fast_hot.
+     - 5.0 V settle, window
+     - Split drive, two half packets per transfer. STATUS21
+     - ripple and load_step at 5.0 V, fast_hot
+   * - 22
+     - The loop gain is 3.1 to 4.2 times higher at 5.0 V, so one compensation
+       crosses near a third of the stage clock there.
+     - loop_phase_margin at 5.0 V
+     - Compensation resistor switched by the latched range. STATUS22
+     - loop in both ranges, crossover over stage clock printed
+   * - 23
+     - Without a defined bias the open disconnect's middle node leaks to
+       VDDH, through the lower device's own n-well among other paths.
+     - stress_oxide
+     - Diode chain from VOUT holds the node. STATUS23
+     - stress ``open_oxide_v`` at tt, slow_cold (-20 C) and fast_hot (85 C)
+   * - 24
+     - With 3 uA in the divider a no-load packet comes every 13 us at 9.0 V,
+       so honest no-load means cost some 750 CPU-minutes.
+     - CI cannot run
+     - About 10 uA in the divider, no-load means over whole packet periods.
+       STATUS24
+     - regulation at no load, the CPU table
+   * - 25
+     - An ungated boost steers the compensation node up during the wake
+       delay and starts a charged output at the top rate.
+     - device damage, ratchet
+     - Wake gates both comparator outputs and the steering. STATUS25
+     - stress ``wake5_peak_v`` and ``wake9_peak_v``
+
+Other cases on the first design
+-------------------------------
+
+Two cases found on the first design's netlists are not among the findings
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - R1
      - The divider follows the RANGE pin while the sequencer keeps the range
        it latched, so a change while enabled sets the wrong packet size.
      - accuracy, stuck output
-     - Fixed. The divider's range switch is driven from the sequencer's
-       latched range, so a change takes effect at the next wake.
-     - ``spice/stimpump.spice`` (``rangeq``); a test that toggles RANGE with
-       EN = 1 is not built yet and is listed
-   * - 15
+     - Fixed. The divider's range switch and the compensation switch take the
+       sequencer's latched range, so a change takes effect at the next wake.
+     - ``spice/stimpump.spice`` (``rangeq``); a run that toggles RANGE with
+       EN = 1 is not built yet and is listed in ``signoff/pending``
+   * - R2
      - A no-load run that starts at the setting and spans only a couple of
        transfers can pass while the output runs away, if the VCO has a rate
        floor.
      - vout_accuracy
-     - Not built yet. The VCO stops below about 0.8 V of control at tt, so
-       the amplifier can stop it, and the no-load runs last 8 us. A run that
-       starts 3% high is listed.
-     - regulation at no load; listed in ``signoff/pending``
-   * - 16
-     - The open disconnect's middle node leaks down to VDDH and the upper
-       PMOS then holds 5.8 V from gate to drain.
-     - stress_oxide
-     - Fixed. A weak diode chain from VOUT holds the middle node, and the
-       lower gate sits at half of VOUT in both states.
-     - stress prints ``open_oxide_v`` from the open divider's operating
-       point at VOUT = 9.4 V
-   * - 17
-     - The load step was run at 9.0 V only, while at 5.0 V the comparator
-       delay and the wait for the next transfer exceed 250 mV.
-     - load_step_excursion
-     - The step now also runs at 5.0 V, as two rows of the project's own.
-     - load_step at vset = 5, rows ``load_step_excursion_5v`` and
-       ``load_step_settle_5v``
+     - The exponential VCO has no floor; no-load means are taken over whole
+       packet periods. The 3%-high and 3%-low no-load starts are not built yet
+       and are listed.
+     - regulation at no load

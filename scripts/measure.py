@@ -68,17 +68,20 @@ def settling(time, vout, step, vset, stop=None, band_pct=3.0):
 
 def step(args):
     time, (vout, setting) = read_wrdata(args.file, vectors=2)
-    events = [("", args.step, args.release)]
+    events = [("", "step", args.step, args.release)]
     if args.release is not None:
         if args.release <= args.step:
             raise MeasureError("the release must come after the step")
-        events.append(("release_", args.release, None))
+        events.append(("release_", "release", args.release, None))
     figures = {}
-    for prefix, start, stop in events:
+    for prefix, event, start, stop in events:
         excursion, settle, unsettled = settling(time, vout, start, float(setting[0]), stop)
+        figures[f"{prefix}excursion_pct"] = excursion
+        # a time that only bounds the settling from below could pass a limit it does not meet
         if unsettled:
-            print(f"note: VOUT is still outside 3% when the {prefix or 'step_'}window ends, so {prefix}settle_us is only a lower bound")
-        figures.update({f"{prefix}excursion_pct": excursion, f"{prefix}settle_us": settle})
+            print(f"note: VOUT is still outside 3% when the {event} window ends, so {prefix}settle_us is not given")
+        else:
+            figures[f"{prefix}settle_us"] = settle
     return figures
 
 

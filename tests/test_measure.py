@@ -52,7 +52,7 @@ def test_step_reads_the_setting_from_the_file(tmp_path, capsys):
     write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0))
     assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "1.5e-6"]) == 0
     out = capsys.readouterr().out
-    assert "excursion_pct = 8" in out and "lower bound" in out
+    assert "excursion_pct = 8" in out and "settle_us is not given" in out and "settle_us =" not in out
 
 
 def test_missing_file_fails(capsys):
