@@ -72,11 +72,44 @@ Boosted gate over a moving input
 Well junction at 5.0 V
    With the segment open, a main node jumps all of VDDH at its edge, about
    2.3 V above the stage output in the 5.0 V range. With 24 um well switches
-   the output PMOS source-to-well junction reached 0.58 V at slow_cold; 60 um
-   switches bring it to 0.46 V. Still above the 0.4 V budget.
+   the output PMOS source-to-well junction reached 0.58 V at slow_cold, and
+   60 um switches brought it to 0.46 V. In the park slot a main node rises only
+   0.5 to 0.7 V above the stage output, less than the well switch's threshold,
+   so the well followed through the source junction. A 0.1 pF MIM from each
+   main node to its well lifts the well with the node (0.27 to 0.36 V on the
+   chain). 0.3 pF pulled the well below the output when the node fell (0.59 V).
+
+Stagger smeared by the slot table
+   A main packet moves only when the receiving branch's partner plate falls,
+   so the fall of stage 3's B plate starts two main packets in slot 3, the
+   slot of stage 1's segment edge, and slot 2 holds stage 1's whole input
+   packet. At slow_cold, 9.0 V, 1 mA the staggered slots carried 33 and 40 pC
+   against 45 pC in the aligned slot 1, and the chain's peak ratio was 0.77.
+   Faster switches made it worse (0.81 with 400 um output PMOS). A weak
+   segment predriver delays and slows the segment edge by about half a slot,
+   which gives 0.70 on the chain at slow_cold. The whole circuit gives 0.742
+   there, still open.
+
+Segment packet with little gate drive
+   The segment packet passes after the partner node has been charged to the
+   stage input, so the output PMOS had only about 1.3 V of gate drive at
+   9.0 V, slow_cold, and the 120 um device took 1.84 slots to deliver 90% of
+   the packet. 350 um devices take 1.50 slots and raise the 5.0 V current at
+   12.5 MHz from 1.07 to 1.17 mA at slow_cold.
+
+Main plate above VDDH at the segment edge
+   The segment edge lifted the main node and pushed its charge back through
+   the main driver's PMOS, 0.53 V above VDDH at fast_hot. The slower segment
+   edge keeps it below 0.4 V.
+
+Open segment plate below ground
+   With the wider output PMOS the open segment plate followed its main node's
+   sag to -0.51 V at 5.0 V, fast_hot. A 20 um follower from VDDH, gated by the
+   inverted pull-down gate on VDD, holds it up. Gated from the 1.8 V input it
+   overlapped the pull-down and cost 1.9 points of efficiency.
 
 Error amplifier, comparators and divider
----------------------------------------
+----------------------------------------
 
 Amplifier current while disabled
    With its output pulled low and fb high, the amplifier drew 54 uA through
@@ -265,6 +298,33 @@ Poly resistors set the cost of a transient
    the 122 behavioural resistors of the first design cost more than half of
    every run. The droop comparator's 40-unit string went with the window
    comparator, and new blocks keep their poly count low.
+
+Stop steering at a wake overshoot
+   The stop side first steered the compensation node down to a target near
+   half the 0.1 mA rate. At 1 mA the overshoot after each wake tripped it, the
+   node fell to 0.74 V against the 0.91 V operating point, and boost pulses of
+   20 ns could not bring it back, so the regulation window at tt was a
+   boost-stop relaxation with 330 mV of ripple. With the stop side halting the
+   VCO only, the same run regulates linearly (148 mV). Open, since the plan
+   asks for steering on both sides.
+
+Light-load wake overshoot
+   At 0.1 mA and no load the output dips about 0.8% at a wake, from the
+   divider's compensation capacitors as the disconnect closes and from the
+   load during the wake delay. The VCO starts at the slow light-load rate, so
+   boost trips, and one burst at the top rate adds 0.3 to 0.6 V (+4.5% at
+   9.0 V and +10% at 5.0 V at tt before the load step) that the light load
+   removes only slowly. Open.
+
+Settling time as a lower bound
+   Where VOUT was still outside 3% when a load-step window ended, the script
+   printed the window's length as the settling time, which met the 1.5 us
+   limit without settling. It now prints no settling time there.
+
+Disabled current read too early
+   With the disabled window 1 us after EN fell, VDDH still carried 0.91 uA
+   while the disconnect opened, and supply_disabled read 1.01 uA. After 2 us
+   it reads 0.60 uA at tt.
 
 Wake overshoot from the initial condition
    With the compensation node started at 0.95 V, above the 0.91 V that gives

@@ -119,7 +119,7 @@ again against those figures. Findings 12 to 20 come from the measurements and
        slow_cold.
      - vout_accuracy, 5.0 V load step
      - Both segments swing in both ranges, three slots after their main
-       capacitor. STATUS12
+       capacitor. Fixed at 1 mA: 5.0 V at 1 mA is within 3% at every corner (+0.47% to +2.97%). The 5.0 V load step stays open (light-load wake, below).
      - regulation and load_step at vset = 5, every corner
    * - 13
      - With a linear VCO law the 0.1 mA point sits in the VCO's dead zone,
@@ -127,82 +127,82 @@ again against those figures. Findings 12 to 20 come from the measurements and
        relaxation cycle.
      - loop_phase_margin
      - Exponential VCO law, continuous down to the 0.1 mA rate at fast_hot.
-       STATUS13
+       Fixed: 52.8 to 59.4 degrees over the four loop points at every corner.
      - loop at 0.1 and 1 mA in both ranges
    * - 14
      - A 1 to 0.1 mA release overshoots +5.7% at tt and 9.0 V, because only
        the linear loop can slow the VCO.
      - release, open disconnect at a disable
-     - Stop side of the window comparator at about 2% high. STATUS14
+     - Stop side of the window comparator at about 2% high. Fixed at 9.0 V (2.2% to 3.5%). At 5.0 V the release finds the output already high (4.8% to 8.0%), open. The stop side halts the VCO but no longer steers, because steering to the release target turned every wake overshoot at 1 mA into a relaxation.
      - load_step rows ``load_release_*``; stress ``release_peak_v``
    * - 15
      - The amplifier output slews 0.33 V/us from low after a wake, so start-up
        hangs about 2.5% low for microseconds.
      - startup
      - The window comparator steers the compensation node while tripped.
-       STATUS15
+       Fixed: start-up 1.26 to 1.75 us.
      - startup at every corner
    * - 16
      - A 2.5% droop trip plus comparator, VCO and sequencer delays lets the
        load step reach 5.8 to 8.8% at 9.0 V and 15 to 75% at 5.0 V.
      - load_step_excursion
-     - Boost at about 1.5% low within 10 ns at slow_cold. STATUS16
+     - Boost at about 1.5% low within 10 ns at slow_cold. Fixed at 9.0 V (3.0% to 4.1%). Open at 5.0 V (6.9% to 9.3%).
      - load_step in both ranges; window rows
    * - 17
      - In the first periods of a start-up a boosted input-NMOS gate sits VDDH
        above a main node that has not risen (5.52 V tt, 5.63 V slow_cold).
      - stress_oxide
-     - STATUS17
+     - A 12 um refresh pair tracks the input's start-up swing, 5.23 V on the chain alone at slow_cold. The whole circuit still gives 5.53 V at slow_cold, open.
      - stress at every corner
    * - 18
      - Driver edges and transfers run into the next slot at the 1 mA rate at
        slow_cold, so the staggered peaks overlap (ratio 0.745).
      - peak_ratio
-     - STATUS18
+     - A slower segment edge, 350 um output PMOS and a well lift bring the chain alone to 0.70 at slow_cold. The whole circuit gives 0.742 there, open.
      - peak at every corner
    * - 19
      - The regulation and peak windows followed the wake's overshoot, so their
        means were taken on a settling tail.
      - every regulation figure
      - Runs start at the operating point (``benches/operating_point.spice``)
-       and judge windows in steady state. STATUS19
+       and judge windows in steady state. The regulation window still carries the last 50 mV of the overshoot after the wake.
      - regulation and peak
    * - 20
      - A clean clone's CI took 87 minutes and 529 CPU-minutes with ten runs
        cut at their limit.
      - CI cannot land
-     - Each bench budgeted in simulated microseconds. STATUS20
+     - Each bench budgeted in simulated microseconds. 273 CPU-minutes with no run cut, over 150, open.
      - the README's CPU table
    * - 21
      - Every transfer carries about C D whatever the load, so with the whole
        22 pF swinging at once the 5.0 V sawtooth is 6.9% at fast_hot.
      - 5.0 V settle, window
-     - Split drive, two half packets per transfer. STATUS21
+     - Split drive, two half packets per transfer. Fixed: the sawtooth is 104 to 192 mV at 9.0 V, 1 mA.
      - ripple and load_step at 5.0 V, fast_hot
    * - 22
      - The loop gain is 3.1 to 4.2 times higher at 5.0 V, so one compensation
        crosses near a third of the stage clock there.
      - loop_phase_margin at 5.0 V
-     - Compensation resistor switched by the latched range. STATUS22
+     - Compensation resistor switched by the latched range. Fixed: crossover 0.04 to 0.14 of the stage clock in both ranges.
      - loop in both ranges, crossover over stage clock printed
    * - 23
      - Without a defined bias the open disconnect's middle node leaks to
        VDDH, through the lower device's own n-well among other paths.
      - stress_oxide
-     - Diode chain from VOUT holds the node. STATUS23
+     - Diode chain from VOUT holds the node. Fixed: 4.70 V at every corner with the lower device's n-well diode.
      - stress ``open_oxide_v`` at tt, slow_cold (-20 C) and fast_hot (85 C)
    * - 24
      - With 3 uA in the divider a no-load packet comes every 13 us at 9.0 V,
        so honest no-load means cost some 750 CPU-minutes.
      - CI cannot run
      - About 10 uA in the divider, no-load means over whole packet periods.
-       STATUS24
+       Fixed: 10 to 13 uA in the 77-unit divider, no-load supply 70.7 uA at tt.
      - regulation at no load, the CPU table
    * - 25
      - An ungated boost steers the compensation node up during the wake
        delay and starts a charged output at the top rate.
      - device damage, ratchet
-     - Wake gates both comparator outputs and the steering. STATUS25
+     - Wake gates both comparator outputs and the steering. Fixed, with the wake delay lengthened to about 300 ns so that the regulation point has settled.
      - stress ``wake5_peak_v`` and ``wake9_peak_v``
 
 Other cases on the first design

@@ -46,31 +46,40 @@ Every figure below comes from the schematic with junction areas and estimated wi
 
 ## Results
 
-All figures are from `signoff run signoff/stimpump.toml` on the schematics (the commit before this README's, in a clean clone), except the stress figures, which are from `signoff sim signoff/stimpump.toml stress` on the same circuit. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation bench at tt, 9.0 V and 1 mA (`make sim`); the three stages' main edges fall one slot apart.
+All figures are from one `signoff run signoff/stimpump.toml` on the schematics of commit 9285c4e in the project tree, except supply_disabled, which is from `signoff sim signoff/stimpump.toml supply --corner tt` after its disabled window went back to 2 us (commit 747d618). Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA of that run (`make sim` repeats it). VOUT starts at its setting, the stages' main edges fall one slot apart, and the window from 0.8 to 1.1 us still carries the last 50 mV of the overshoot that follows the wake.
 
 ![VOUT and stage clocks at tt](doc/vout_tt.png)
 
-| row | limit | figure (bench, where) | status |
-|---|---|---|---|
-| function_tt | within 3% | +0.96% (regulation, tt, 9.0 V, 1 mA) | met |
-| vout_accuracy, 9.0 V | within 3% | -0.07% to +0.96% at 1 mA, +0.96% to +2.11% at no load (regulation, all corners) | met |
-| vout_accuracy, 5.0 V | within 3% | -0.16% to +0.82% at no load; -32% tt, -71% slow_cold, -14% fast_hot at 1 mA (regulation) | not met |
-| efficiency | at least 40% | 50.3% fast_hot to 55.3% slow_cold (regulation) | met |
-| ripple | at most 250 mV | 91 mV slow_cold to 247 mV fast_hot (regulation) | met |
-| setpoint_mismatch | within 3% | -0.88% to +0.62%, 30 samples in each range (setpoint, tt) | met |
-| startup | at most 2 us | 2.38 us tt; not inside 2% by the end of the 2.4 us run at slow_cold and fast_hot (startup) | not met |
-| peak_ratio | at most 0.70 | 0.57 tt, 0.75 slow_cold, 0.48 fast_hot (peak) | not met at slow_cold |
-| load_step_excursion | at most 5% | 7.0% tt, 5.8% slow_cold, 8.8% fast_hot (load_step) | not met |
-| load_step_settle | at most 1.5 us | 0.07 to 0.11 us (load_step) | met |
-| load step at 5.0 V (own rows) | 5%, 1.5 us | 15% to 75%, still outside 3% at the end of the run (load_step, vset = 5) | not met |
-| supply_disabled | at most 1 uA | 0.18 uA (supply, tt) | met |
-| supply_noload | at most 150 uA | 40.7 uA (supply, tt) | met |
-| stress_oxide | at most 5.5 V | 5.52 V tt, 5.63 V slow_cold, 5.21 V fast_hot, an input NMOS gate to drain in the start-up (stress) | not met |
-| stress_vds | at most 10.5 V | 5.41 to 5.65 V (stress) | met |
-| loop_phase_margin | at least 45 deg | 74 deg tt, 87 deg slow_cold at 9.0 V, 1 mA; -64 deg tt, 12 deg slow_cold at 0.1 mA (loop, `signoff sim`); no figure at 5.0 V, where 1 mA would need a 765 MHz VCO at tt, nor at fast_hot | not met |
-| model, logic, flow rows | | not built yet | open |
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_tt (9.0 V, 1 mA) | within 3% | -0.25% | | | met |
+| vout_accuracy, 9.0 V, 1 mA | within 3% | -0.25% | -1.27% | +1.94% | met |
+| vout_accuracy, 5.0 V, 1 mA | within 3% | +1.86% | +0.47% | +2.97% | met |
+| vout_accuracy, 9.0 V, no load | within 3% | +2.34% | +1.03% | +2.11% | met |
+| vout_accuracy, 5.0 V, no load | within 3% | +0.66% | +3.89% | no figure (timestep too small) | not met |
+| efficiency | at least 40% | 49.5% | 46.3% | 43.0% | met |
+| ripple | at most 250 mV | 104 mV | 163 mV | 192 mV | met |
+| setpoint_mismatch (30 samples each range, tt) | within 3% | -1.09% to +2.13% | | | met |
+| startup | at most 2 us | 1.75 us | 1.26 us | 1.74 us | met |
+| peak_ratio | at most 0.70 | 0.596 | 0.742 | 0.556 | not met |
+| load_step_excursion, 9.0 V | at most 5% | 4.07% | 3.21% | 2.98% | met |
+| load_step_settle, 9.0 V | at most 1.5 us | 0.02 us | 0.14 us | 0 | met |
+| load step at 5.0 V (own rows) | 5%, 1.5 us | 9.34%, unsettled | 6.90%, 0.58 us | 9.18%, unsettled | not met |
+| load release at 9.0 V (own rows) | 5%, 1.5 us | 2.43%, 0 | 2.23%, 0 | 3.46%, 0.13 us | met |
+| load release at 5.0 V (own rows) | 5%, 1.5 us | 6.41%, 0.32 us | 4.78%, 0.22 us | 8.02%, unsettled | not met |
+| supply_disabled | at most 1 uA | 0.60 uA | | | met |
+| supply_noload | at most 150 uA | 70.7 uA | | | met |
+| stress_oxide (VDDH 3.6 V) | at most 5.5 V | 5.36 V | 5.53 V | 5.21 V | not met |
+| stress_vds (VDDH 3.6 V) | at most 10.5 V | 5.45 V | 5.65 V | 5.23 V | met |
+| loop_phase_margin | at least 45 deg | 59.4 deg | 56.0 deg | 52.8 deg | met |
+| window boost and stop delay (own rows) | at most 10 ns | 9.56, 9.39 ns | 9.58, 9.32 ns | 9.74, 9.64 ns | met |
+| window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.83 to -1.22%, stop 1.66 to 2.56% | | | stop not met |
+| window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.155%, stop 0.199% | | | stop not met |
+| model, logic, flow rows | | not built yet | | | open |
 
-The stress run also prints the largest source or drain to body forward bias (1.56 V, an input NMOS drain to its p-well, which returns the charge to the stage input as intended), the open divider's worst oxide at its operating point with VOUT at 9.4 V (4.70 V), and VOUT's peak after each wake with a charged output (5.02 V in the 5.0 V range, 9.23 V in the 9.0 V range) and after a 1 mA load release (9.19 V).
+The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below. The stress run also prints the largest source or drain to body forward bias (1.54 to 1.72 V, an input NMOS drain to its p-well, which returns the charge to the stage input), the open divider's worst oxide at VOUT = 9.4 V (4.70 V at every corner, with the lower disconnect device's n-well diode), and VOUT's peak after each wake with a charged output (5.56 to 5.73 V in the 5.0 V range, 9.25 to 9.32 V in the 9.0 V range) and after a 1 mA release (9.20 to 9.30 V).
+
+The light-load wake is the main open fault. A wake dips the output by about 0.8% (the divider's compensation capacitors share VOUT's charge as the disconnect closes, and the load runs during the 300 ns delay), the VCO starts at the slow light-load rate, boost trips, and a burst at the top rate overshoots by several percent that only the light load can remove. It sets the 5.0 V step, release and no-load figures.
 
 Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
@@ -93,16 +102,17 @@ make test    # unit tests of the measurement scripts, then signoff run on each c
 
 ## CPU time
 
-CPU minutes of one `signoff run` on 8 cores with eight runs at once, taken from the run folders' times. A 2-core machine runs the same work in an estimated 2 to 2.5 hours, more than CI allows there, so that is an open item too.
+CPU minutes of the same `signoff run`, on 8 cores with eight runs at once, from the run folders' times (each ngspice run is single-threaded). The whole run took 43 minutes and 273 CPU-minutes, over the 150 CPU-minutes that a 2-core CI run allows, so that stays open.
 
-| bench | runs | CPU minutes | longest run |
-|---|---|---|---|
-| regulation | 12 | 82 | 16 |
-| load_step | 6 | 51 | 10 |
-| peak | 3 | 39 | 14 |
-| loop | 3 | about 50 | 20, its time limit, at tt and slow_cold |
-| startup | 3 | 32 | 13 |
-| stress | 3 | 26 | 10 |
-| setpoint | 60 | 14 | 0.3 |
-| supply | 1 | 4 | 4 |
-| planted fault (regulation at tt) | 1 | 4 | 4 |
+| bench | runs | simulated us per run | CPU minutes | longest run, minutes |
+|---|---|---|---|---|
+| regulation | 12 | 1.1 loaded, 7 at no load | 65 | 9 |
+| startup | 3 | 1.9 | 63 | 22 |
+| stress | 3 | 3.6 | 60 | 21 |
+| load_step | 6 | 2.0 | 33 | 8 |
+| peak | 3 | 1.45 | 22 | 9 |
+| loop (block runs) | 3 | | 16 | 6 |
+| window (block runs) | 33 | 2.5 | 8 | 0.4 |
+| supply | 1 | 12 | 6 | 6.5 |
+| setpoint (block runs) | 60 | 2 | 5 | 0.1 |
+| planted fault (regulation at tt) | 1 | 1.1 | 4 | 4 |
