@@ -119,20 +119,6 @@ def mean(args):
     return {"vout_mean_v": mean, "vout_err_pct": (mean - vset) / vset * 100}
 
 
-def supply(args):
-    time, (vout, drawn_high, drawn_core, start) = read_wrdata(args.file, vectors=4)
-    edges = packet_starts(time, vout)
-    edges = edges[edges >= float(start[0])]
-    if edges.size < 2:
-        raise MeasureError(f"fewer than two charge packets after {float(start[0]):g} s, so no whole packet period to average")
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    span = time[inside][-1] - time[inside][0]
-    # the sources' currents are negative while they deliver; the bias comes from the SoC on VDD
-    total = -(np.trapezoid(drawn_high[inside], time[inside]) + np.trapezoid(drawn_core[inside], time[inside])) / span
-    print(f"note: supply averaged over {edges.size - 1} whole packet periods")
-    return {"noload_ua": (total + args.bias) * 1e6}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -152,10 +138,6 @@ def main(argv=None):
     four.add_argument("--start", type=float, required=True, help="time of the enable edge, s")
     four.add_argument("--band", type=float, default=2.0, help="band around the setting, %%")
     four.set_defaults(run=startup)
-    five = commands.add_parser("supply", help="VOUT, the VDDH and VDD source currents and the window's start")
-    five.add_argument("file")
-    five.add_argument("--bias", type=float, default=5e-6, help="bias current into the macro, A")
-    five.set_defaults(run=supply)
     three = commands.add_parser("mean", help="VOUT, its setting and the window's start, as the regulation deck writes them")
     three.add_argument("file")
     three.set_defaults(run=mean)

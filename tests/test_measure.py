@@ -151,17 +151,3 @@ def test_startup_unsettled_at_the_end_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
     assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "0"]) == 1
     assert "longer than the run" in capsys.readouterr().err
-
-
-def test_supply_over_whole_packet_periods(tmp_path, capsys):
-    # 40 uA from VDDH during each 2 ns packet of a 3 us period, 20 uA from VDD throughout, 5 uA of bias
-    time, vout = sawtooth(9.0, 0.15, 3e-6)
-    busy = np.zeros(time.size, dtype=bool)
-    for edge in (3e-6, 6e-6, 9e-6):
-        busy |= (time >= edge) & (time < edge + 2e-9)
-    high = np.where(busy, -40e-6 * 3e-6 / 2e-9, 0.0)
-    write_wrdata(tmp_path / "s.txt", time, vout, high, np.full(time.size, -20e-6), np.zeros(time.size))
-    assert measure.main(["supply", str(tmp_path / "s.txt")]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    # packets at 3 and 6 us open and close the window, which holds one whole burst
-    assert float(figures["noload_ua"]) == pytest.approx(40 + 20 + 5, rel=0.02)
