@@ -104,6 +104,11 @@ The first design was measured at its landing and the revised plan was read
 again against those figures. Findings 12 to 20 come from the measurements and
 21 to 25 from the reading of the revised plan.
 
+Whole-circuit figures in the status column are from the same run of
+``signoff run signoff/stimpump.toml`` as the README's results, on the
+schematics. Figures said to be on the chain alone are from
+``scripts/stage.py`` (``make stage``) at the corner named.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24
