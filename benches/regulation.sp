@@ -3,7 +3,8 @@ stimpump regulation from its operating point
 .param rangebit={vset > 7 ? 1 : 0}
 * A loaded window spans several stage periods once the loop has settled. With no load
 * a packet comes every few microseconds, and the mean is taken over whole packet periods.
-.param tfrom={iload > 0 ? 0.8u : 1.2u} tstop={iload > 0 ? 1.1u : 7u}
+* At 5.0 V the packets are larger and come about 5.5 us apart at fast_hot, so that window is longer.
+.param tfrom={iload > 0 ? 0.8u : 1.2u} tstop={iload > 0 ? 1.1u : (vset > 7 ? 7u : 13u)}
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice

@@ -108,6 +108,47 @@ Open segment plate below ground
    inverted pull-down gate on VDD, holds it up. Gated from the 1.8 V input it
    overlapped the pull-down and cost 1.9 points of efficiency.
 
+Drawn pump stage
+----------------
+
+Floating bottom plates
+   The first LVS run found two branch-B main units with floating bottom
+   plates. Each B collector had been drawn as tall as its A partner's slots,
+   so plate_b's track in the top row ended above its collector. Each
+   collector is now sized from its own net's slots.
+
+Switch row asymmetry
+   The first extraction gave pa 1590 fF against pb 1609 fF (1.23%). Every
+   switch had its gate contact on the left, so the pb track ran over all the
+   output risers while pa stopped early. The B well region and its MIM are now
+   a mirrored subcell (0.71%), and the pa, na and well_a risers run on to
+   their partner's track without a via, as pb's must (0.01%).
+
+Bottom-plate slot order
+   Slots ordered A, B, A2, B2 gave plate_a against plate_b a 0.65%
+   difference, because the two tracks had different neighbours. The mirrored
+   order a2, a, ga, gb, b, b2 gives 0.10%.
+
+Main nodes and plates coupled across the array
+   With the extracted stage, efficiency at 9.0 V and 1 mA fell from 49.5% to
+   43.2% at tt and to 38.1% at fast_hot. The met5 top-plate straps crossed
+   each row over the other branch's plates (pa to pb 376 fF), and each row's
+   met2 bottom-plate tracks ran under other nets' plates (98 to 137 fF
+   between the branches' plates). Top plates now join their diagonal
+   neighbours through the gap corners, branch A on met4 and B on met5 in the
+   left half and swapped in the right half. Bottom plates reach sideways on
+   met3 to met2 spines in the column gaps, A's in the even gaps and B's in
+   the odd ones. pa to pb is now 101 fF, about 35 fF of it between
+   neighbouring plates and 37 fF inside the cross-coupled output PMOS, and
+   the branches' plates couple by 12 to 15 fF. Each plate keeps 156 to
+   181 fF to the substrate, against 82 fF (main) and 99 fF (segment) for the
+   bare met3 plates alone.
+
+Thin supply wires
+   The first draft used 0.4 um met2 for supplies, outputs and the main nodes,
+   about 30 ohm that a capacitance-only extraction never shows. They are now
+   2.4 to 3 um wide with via arrays.
+
 Error amplifier, comparators and divider
 ----------------------------------------
 
@@ -213,6 +254,37 @@ Regulation point late at the wake
    off at 150 ns. The wake delay is now about 300 ns, where the regulation
    point is within 0.08% (tt).
 
+Tap low for a microsecond after closing
+   The divider's capacitive ratio sat 1.7% (5.0 V) and 1.1% (9.0 V) below
+   its resistive ratio at closing, because the amplifier and comparator gates
+   on the tap were more than the 350 fF dummy. The error decays through the
+   string with a time constant near 1 us, so at the wake the comparators saw a
+   5.0 V output 1.4% low. Boost fired at 0.1 mA and one burst at the top rate
+   put VOUT 12% high (load_step at tt, 5.0 V). The dummy now equals the tap
+   load (467 fF) and the trim is 202 fF, found from the divider's closing
+   transient with small added capacitors. The tap then starts within 0.2% of
+   its final value at tt, 0.8% at slow_cold and 1.4% at fast_hot, where the
+   gate capacitance moves against the MIMs.
+
+Boost burst at 5.0 V
+   At 5.0 V each packet is about 3% of VOUT, and a burst at the top rate put
+   four of them past the stop threshold before the stop comparator halted the
+   ring. Boost now reaches the top rate only in the 9.0 V range. Three
+   attempts at the 5.0 V step (load_step at tt): the divider fix alone gave
+   9.6% (overshoot), boost without the top rate at 5.0 V 8.2% (undershoot,
+   the steered ring takes about 130 ns to catch up), and a half-rate clamp
+   under boost 8.6% with a boost-stop relaxation and a 6.9% release. The
+   second stays.
+
+Stop comparator offset
+   The stop threshold's sigma was 0.21% over 30 samples against 0.167%. A
+   pair twice as wide gave 0.18% but slowed both comparators to 13.9 ns.
+   Twice the tail current with 140 kohm loads gave 0.11% at 11.3 ns, and a
+   5 uA second stage 0.14% at 10.4 ns. A pair of w = 72 um with these
+   currents gives 0.15% at tt and 0.18% at fast_hot, with delays of 8.3 to
+   9.0 ns, for 14 uA more supply current (window bench, 30 samples at each
+   corner).
+
 Setpoint bench operating point
    A DC sweep of VOUT over the divider found no operating point: the poly
    model's voltage coefficients overflowed and left singular nodes in the
@@ -298,6 +370,20 @@ Poly resistors set the cost of a transient
    the 122 behavioural resistors of the first design cost more than half of
    every run. The droop comparator's 40-unit string went with the window
    comparator, and new blocks keep their poly count low.
+
+Strings as long sections
+   The divider's 77 units are now three sections and the window comparator's
+   39 cells five, each as long as its units in series with their heads. The
+   load-step bench at tt fell from 8.3 to 5.0 CPU-minutes for its two runs.
+   Fewer heads also moved the body-bias error of the poly, so the divider's
+   trim was set again.
+
+Extracted stage with one device per finger
+   Magic's netlist of the drawn stage has 390 MOS fingers against 101 devices
+   in the schematic, and a whole-circuit run took 3.6 times as long on it.
+   ``scripts/merge_fingers.py`` merges fingers with the same terminals and
+   length into one device, which is exact with capacitance-only extraction,
+   and the runs take 1.3 times the schematic's time.
 
 Stop steering at a wake overshoot
    The stop side first steered the compensation node down to a target near

@@ -88,14 +88,15 @@ First review
        (about 335 us).
      - outside the binding rows
      - None in this design. A switched bleed is a later mode.
-     - a recorded range-change run, not built yet and listed in
-       ``signoff/pending``
+     - ``make range-toggle``, recorded in ``doc/crossings.rst``
    * - 11
      - VDDH removed while VOUT is charged: the division of the held voltage
        across the parked stages is not known.
-     - open
-     - Not shown by hand.
-     - the power-down run with the corner crossings, not yet run
+     - oxide over 5.5 V
+     - None yet. The run shows stage 1 keeping most of its output while its
+       input falls to 0 V, and ``doc/crossings.rst`` gives the fixes we see.
+     - ``make power-down``, recorded in ``doc/crossings.rst``; stage 1 holds
+       5.85 V of oxide at fast_hot and is listed in ``signoff/pending``
 
 Second review
 -------------
@@ -231,14 +232,14 @@ above.
      - accuracy, stuck output
      - Fixed. The divider's range switch and the compensation switch take the
        sequencer's latched range, so a change takes effect at the next wake.
-     - ``spice/stimpump.spice`` (``rangeq``); a run that toggles RANGE with
-       EN = 1 is not built yet and is listed in ``signoff/pending``
+     - ``spice/stimpump.spice`` (``rangeq``); ``make range-toggle`` toggles
+       RANGE with EN = 1 (``doc/crossings.rst``)
    * - R2
      - A no-load run that starts at the setting and spans only a couple of
        transfers can pass while the output runs away, if the VCO has a rate
        floor.
      - vout_accuracy
      - The exponential VCO has no floor; no-load means are taken over whole
-       packet periods. The 3%-high and 3%-low no-load starts are not built yet
-       and are listed.
-     - regulation at no load
+       packet periods.
+     - regulation at no load; the 3%-high and 3%-low starts of
+       ``make noload-starts`` (``doc/crossings.rst``)

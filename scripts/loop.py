@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).parent))
 import ngspice  # noqa: E402
 import rawfile  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 COUT = 200e-12
 LOADS = [0.1e-3, 1e-3]
 SLOTS_PER_STAGE = 12
@@ -84,7 +83,7 @@ def vco_rate(folder, env, index, vctl, expected):
         *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}"),
         "* the bias diode sits in the amplifier", "vrefsrc vref 0 1.2",
         "xamp vref vref spare boost rangeq ibias en vdd 0 error_amp", "cspare spare 0 1p",
-        "xvco vctl boost stop en ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
+        "xvco vctl boost stop rangeq en ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
         ".save v(clk) v(wake)", f".tran {step:.3e} {stop:.4e}"]
     data = run_raw(folder, f"vco{index}", lines)
     awake = crossings(data["time"], data["v(wake)"], env["vdd"] / 2)
@@ -151,23 +150,29 @@ def mean_after_half(time, current, stop):
     return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def pump_current(folder, env, vset, slot_rate, vout):
-    """Mean current the three-stage chain delivers into a held output, stage clocks from sources with real edges."""
-    slot_time = 1 / slot_rate
-    lines = common(env) + [f"vout vout 0 {vout}"]
+def chain_lines(vdd, slot_time, periods, stagger=True):
+    """The three stages with their clocks from sources with real edges; with stagger each later stage runs one slot behind."""
+    lines = []
     inputs, outputs = ["vddh", "pump1", "pump2"], ["pump1", "pump2", "vout"]
     for stage in range(3):
+        offset = stage if stagger else 0
         pins = []
         for name in PINS:
-            node = f"{name}_{stage}"
-            lines += [f"v{node} {node}_src 0 {clock_pwl(SLOTS[name], stage, slot_time, STAGE_PERIODS, env['vdd'])}",
+            node = f"{name}{stage}"
+            lines += [f"v{node} {node}_src 0 {clock_pwl(SLOTS[name], offset, slot_time, periods, vdd)}",
                       f"r{node} {node}_src {node} 100"]
             pins.append(node)
-        lines.append(f"xstage{stage} {inputs[stage]} {outputs[stage]} {' '.join(pins)} vdd vddh 0 pump_stage")
+        lines.append(f"xstage{stage + 1} {inputs[stage]} {outputs[stage]} {' '.join(pins)} vdd vddh 0 pump_stage")
+    return lines + ["cwire1 pump1 0 100f", "cwire2 pump2 0 100f"]
+
+
+def pump_current(folder, env, vset, slot_rate, vout):
+    """Mean current the three-stage chain delivers into a held output."""
+    slot_time = 1 / slot_rate
     stop = SLOTS_PER_STAGE * STAGE_PERIODS * slot_time
     name = f"pump_{vset:g}v_{slot_rate / 1e6:.0f}mhz_{vout:.3f}v".replace(".", "p")
-    lines += [f".include {ROOT / 'spice/pump_stage.spice'}", "cwire1 pump1 0 100f", "cwire2 pump2 0 100f",
-              ".save i(vout)", f".tran 1n {stop:.6e}"]
+    lines = common(env) + [f"vout vout 0 {vout}"] + chain_lines(env["vdd"], slot_time, STAGE_PERIODS) + [
+        ".save i(vout)", f".tran 1n {stop:.6e}"]
     data = run_raw(folder, name, lines)
     # the source sinks what the pump delivers, which ngspice counts positive into its + node
     return mean_after_half(data["time"], data["i(vout)"], stop)
@@ -229,7 +234,7 @@ def amplifier_dc(folder, env, range_bit, name):
     lines = common(env) + ["ibias vdd ibias 5u", "vrefsrc vref_src 0 1.2", "rref vref_src vref 1k", *logic("en", "{vdd}"),
                            *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}" if range_bit else "0"),
                            "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
-                           "xvco vctl boost stop 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
+                           "xvco vctl boost stop rangeq 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
                            "vtap tap 0 1.2", ".dc vtap 1.15 1.25 0.2m"]
     data = run_raw(folder, name, lines)
     return data["v(tap)"], data["v(vctl)"]
@@ -253,7 +258,7 @@ def amplifier_ac(folder, env, range_bit, tap, out, vctl_op, name):
     lines = common(env) + ["ibias vdd ibias 5u", "vrefsrc vref_src 0 1.2", "rref vref_src vref 1k", *logic("en", "{vdd}"),
                            *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}" if range_bit else "0"),
                            "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
-                           "xvco vctl boost stop 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
+                           "xvco vctl boost stop rangeq 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
                            f"vtap tap 0 dc {tap_op:.6f} ac 1", ".ac dec 40 1e3 1e9",
                            ".control", "set filetype=ascii", "run", f"wrdata {name}.txt v(vctl)", "quit", ".endc"]
     run(folder, name, lines)

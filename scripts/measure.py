@@ -119,6 +119,45 @@ def mean(args):
     return {"vout_mean_v": mean, "vout_err_pct": (mean - vset) / vset * 100}
 
 
+def offset_start(args):
+    """Regulation from an output started off its setting: the mean over whole packet periods after the first packet."""
+    time, (vout, setting) = read_wrdata(args.file, vectors=2)
+    vset = float(setting[0])
+    edges = packet_starts(time, vout)
+    edges = edges[edges >= args.after]
+    if edges.size:
+        # a burst at the top rate counts as one packet
+        edges = edges[np.concatenate(([True], np.diff(edges) >= args.gap))]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} charge packets in the run, so no whole packet period after the first")
+    periods = edges.size - 2
+    inside = (time >= edges[1]) & (time <= edges[-1])
+    mean = float(np.trapezoid(vout[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    print(f"note: first packet at {edges[0] * 1e6:.3f} us, mean over {periods} whole packet periods from {edges[1] * 1e6:.3f} us")
+    error = (vout - vset) / vset * 100
+    after = time >= edges[1]
+    return {"vout_err_pct": (mean - vset) / vset * 100, "excursion_pct": float(np.abs(error[after]).max()),
+            "peak_pct": float(error.max()), "trough_pct": float(error.min()), "packet_period_us": (edges[-1] - edges[1]) / periods * 1e6}
+
+
+def change(args):
+    """A change of setting: time from the wake until VOUT first enters the band and until it stays there, and its extremes after entry."""
+    time, (vout, setting, wake) = read_wrdata(args.file, vectors=3)
+    vset, start = float(setting[0]), float(wake[0])
+    error = (vout - vset) / vset * 100
+    entered = np.nonzero((time >= start) & (np.abs(error) <= args.band))[0]
+    if entered.size == 0:
+        raise MeasureError(f"VOUT never enters {args.band:g}% of {vset:g} V after the wake at {start * 1e6:g} us")
+    first = entered[0]
+    figures = {"enter_us": (time[first] - start) * 1e6, "peak_pct": float(error[first:].max()), "trough_pct": float(error[first:].min())}
+    _, settle, unsettled = settling(time, vout, start, vset, band_pct=args.band)
+    if unsettled:
+        print(f"note: VOUT is outside {args.band:g}% when the run ends, so settle_us is not given")
+    else:
+        figures["settle_us"] = settle
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,6 +180,15 @@ def main(argv=None):
     three = commands.add_parser("mean", help="VOUT, its setting and the window's start, as the regulation deck writes them")
     three.add_argument("file")
     three.set_defaults(run=mean)
+    five = commands.add_parser("offset", help="VOUT and its setting from a run that starts off the setting")
+    five.add_argument("file")
+    five.add_argument("--after", type=float, default=0.0, help="packets count from this time, s")
+    five.add_argument("--gap", type=float, default=0.0, help="a rise within this time of the last one joins its packet, s")
+    five.set_defaults(run=offset_start)
+    six = commands.add_parser("change", help="VOUT, the new setting and the wake time, from a change of range")
+    six.add_argument("file")
+    six.add_argument("--band", type=float, default=3.0, help="band around the new setting, %%")
+    six.set_defaults(run=change)
     args = parser.parse_args(argv)
     try:
         figures = args.run(args)

@@ -21,10 +21,6 @@ STAGE_CLOCKS = [7.5e6, 10e6, 12.5e6, 20e6, 30e6, 40e6]
 PERIODS = 8  # per run from the initial condition; figures come from the second half
 TARGETS = {5.0: [1.0e-3, 1.1e-3], 9.0: [1.0e-3]}
 
-# stage clocks by slot, as the sequencer registers them
-SLOTS = {"cka": "111111100000", "ckb": "100000111111", "cka2": "000111100000", "ckb2": "100000000111",
-         "ga": "000000001110", "gb": "001110000000"}
-PINS = ["cka", "ckb", "cka2", "ckb2", "ga", "gb"]
 RISING = {"cka": 0, "cka2": 3, "ckb": 6, "ckb2": 9}  # slot of each bottom plate's rising edge
 
 # start-up from a discharged output, at the oxide check's supply
@@ -46,23 +42,8 @@ def header(env, vddh):
             "vsupply vddh_src 0 {vddh}", "lsupply vddh_src vddh_pkg 2n", "rsupply vddh_pkg vddh 0.5"]
 
 
-def chain(stagger):
-    """Each stage with its slot offset; with stagger a later stage runs one slot behind."""
-    return [(k, k if stagger else 0) for k in range(3)]
-
-
 def clocks(env, slot_time, periods, stagger):
-    lines = []
-    for stage, offset in chain(stagger):
-        pins = []
-        for name in PINS:
-            node = f"{name}{stage}"
-            lines += [f"v{node} {node}_src 0 {loop.clock_pwl(SLOTS[name], offset, slot_time, periods, env['vdd'])}",
-                      f"r{node} {node}_src {node} 100"]
-            pins.append(node)
-        inputs, outputs = ["vddh", "pump1", "pump2"], ["pump1", "pump2", "vout"]
-        lines.append(f"xstage{stage + 1} {inputs[stage]} {outputs[stage]} {' '.join(pins)} vdd vddh 0 pump_stage")
-    return lines + [(ROOT / "spice/pump_stage.spice").read_text(), "cwire1 pump1 0 100f", "cwire2 pump2 0 100f"]
+    return loop.chain_lines(env["vdd"], slot_time, periods, stagger) + [(ROOT / "spice/pump_stage.spice").read_text()]
 
 
 def chain_devices(env):
@@ -70,7 +51,7 @@ def chain_devices(env):
     tops = []
     for stage in range(3):
         nodes = [["vddh", "pump1", "pump2"][stage], ["pump1", "pump2", "vout"][stage]]
-        nodes += [f"{name}{stage}" for name in PINS] + ["vdd", "vddh", "0"]
+        nodes += [f"{name}{stage}" for name in loop.PINS] + ["vdd", "vddh", "0"]
         tops.append((f"xstage{stage + 1}", nodes, "pump_stage"))
     devices = netlist.flatten(subcircuits, tops)
     if not devices:

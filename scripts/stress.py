@@ -13,7 +13,7 @@ import ngspice  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["spice/stimpump.spice", "spice/pump_stage.spice", "spice/sequencer_cosim.spice"]
+SOURCES = ["spice/stimpump.spice", "spice/sequencer_cosim.spice"]  # pump_stage comes with the cells
 TOP = ("xdut", ["vout", "vddh", "vdd", "0", "en", "range", "align", "vref", "ibias"], "stimpump")
 
 # scenario, us: start-up in the 5.0 V range, a disable and a wake there, a wake into the

@@ -3,89 +3,20 @@
 .subckt divider vout tap rangeq en vddh vdd vss
 
 * string
-XR77 s1 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR76 s2 s1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR75 s3 s2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR74 s4 s3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR73 s5 s4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR72 s6 s5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR71 s7 s6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR70 s8 s7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR69 s9 s8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR68 set9 s9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR67 s11 set9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR66 s12 s11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR65 s13 s12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR64 s14 s13 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR63 s15 s14 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR62 s16 s15 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR61 s17 s16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR60 set5 s17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR59 s19 set5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR58 s20 s19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR57 s21 s20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR56 s22 s21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR55 s23 s22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR54 s24 s23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR53 s25 s24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR52 s26 s25 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR51 s27 s26 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR50 s28 s27 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR49 s29 s28 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR48 s30 s29 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR47 s31 s30 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR46 s32 s31 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR45 s33 s32 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR44 s34 s33 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR43 s35 s34 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR42 s36 s35 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR41 s37 s36 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR40 s38 s37 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR39 s39 s38 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR38 s40 s39 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR37 s41 s40 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR36 s42 s41 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR35 s43 s42 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR34 s44 s43 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR33 s45 s44 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR32 s46 s45 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR31 s47 s46 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR30 s48 s47 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR29 s49 s48 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR28 s50 s49 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR27 s51 s50 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR26 s52 s51 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR25 s53 s52 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR24 s54 s53 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR23 s55 s54 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR22 s56 s55 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR21 s57 s56 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR20 s58 s57 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR19 s59 s58 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR18 s60 s59 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR17 s61 s60 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR16 s62 s61 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR15 s63 s62 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR14 s64 s63 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR13 s65 s64 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR12 s66 s65 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR11 s67 s66 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR10 s68 s67 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR9 s69 s68 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR8 s70 s69 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR7 s71 s70 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR6 s72 s71 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR5 s73 s72 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR4 s74 s73 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR3 s75 s74 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR2 s76 s75 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88
-XR1 top s76 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.88 $ 11.7 kohm units, 10 uA at 9.0 V
+* Three sections in the ratio 10 : 8 : 59, each as long as that many 7.88 um units in series
+* with their heads, so the taps keep the unit string's ratio.
+XRB set9 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=79.1 $ 117 kohm, 10 uA at 9.0 V in all
+XRM set5 set9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=63.27
+XRT top set5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=466.83
+
 * compensation
 * Each section has a capacitance in inverse ratio to its resistance, built from one unit cell so that the ratio holds over the MIM corners.
-* The top section gets a 132 fF trim above the exact ratio. It makes up for the tap load on the 18-unit tap and for the charge that the poly's own capacitance to substrate draws from it after closing.
+* The top section gets a 202 fF trim above the exact ratio, for the tap load and for the poly's own capacitance to substrate.
 * The tap load (amplifier and comparator inputs, wire) is counted at both taps, and a dummy of the same size hangs on the tap that is not selected.
+* A ratio error here decays only through the string, with a time constant near 1 us. With a 350 fF dummy and 132 fF of trim the taps read 1.7% (5.0 V)
+* and 1.1% (9.0 V) low for the first microsecond after closing, enough with the wake's load to trip boost.
 XCT set5 top sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.48 pF unit cell, bottom plate on the driven top node
-XCTT set5 top sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+XCTT set5 top sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 $ 202 fF
 XCM set5 set9 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=7 $ 10.94 pF with the trim cell below
 XCMT set5 set9 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=10.1
 XCB set9 vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=5 $ 8.25 pF with the trim cell below
@@ -100,7 +31,7 @@ XS5 tap sel5 set5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XD9 dummy sel5 set9 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD5 dummy sel9 set5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD5P dummy sel5 set5 vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an nmos alone cannot pass the 2.2 V of this tap
-XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23 $ 350 fF, the tap load, bottom plate on vss
+XCD dummy vss sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28 $ 467 fF, the tap load, bottom plate on vss
 
 * range level shifter
 XIN rangeq_b rangeq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -12,47 +12,57 @@ Xdrive_b2 ckb ckb2 plate_b2 vdd vddh vss segment_driver
 Xdrive_ga ga plate_ga vdd vddh vss clock_driver_gate
 Xdrive_gb gb plate_gb vdd vddh vss clock_driver_gate
 
-* branch A capacitors, top plate first
-XCmain_a1 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72  $ 10 pF as 6 x 1.67 pF
-XCmain_a2 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_a3 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_a4 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_a5 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_a6 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCextra_a1 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13  $ 12 pF as 7 x 1.71 pF
-XCextra_a2 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_a3 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_a4 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_a5 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_a6 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_a7 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCgate_a1 na plate_ga sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 2 pF as 2 x 1.0 pF
+* branch A capacitors, top plate first, all of one unit size for the drawn array
+XCmain_a1 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 10 pF as 10 units of 1.0 pF
+XCmain_a2 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a3 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a4 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a5 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a6 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a7 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a8 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a9 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_a10 pa plate_a sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a1 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 12 pF as 12 units
+XCextra_a2 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a3 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a4 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a5 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a6 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a7 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a8 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a9 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a10 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a11 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_a12 pa plate_a2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCgate_a1 na plate_ga sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 2 pF as 2 units
 XCgate_a2 na plate_ga sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * branch B capacitors
-XCmain_b1 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_b2 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_b3 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_b4 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_b5 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCmain_b6 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XCextra_b1 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b2 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b3 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b4 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b5 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b6 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
-XCextra_b7 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
+XCmain_b1 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b2 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b3 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b4 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b5 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b6 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b7 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b8 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b9 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCmain_b10 pb plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b1 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b2 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b3 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b4 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b5 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b6 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b7 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b8 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b9 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b10 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b11 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCextra_b12 pb plate_b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCgate_b1 nb plate_gb sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCgate_b2 nb plate_gb sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* bottom-plate wire loads, estimated as 1% of each MIM
-Cwire_a plate_a vss 0.1p
-Cwire_a2 plate_a2 vss 0.12p
-Cwire_ga plate_ga vss 0.02p
-Cwire_b plate_b vss 0.1p
-Cwire_b2 plate_b2 vss 0.12p
-Cwire_gb plate_gb vss 0.02p
 
 * input switches and refresh pair
 * The p-well and its deep n-well sit on the stage input, so the n+ diode that conducts
@@ -85,8 +95,6 @@ XMwell_b2 well_b pb out well_b sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 a
 * the output when the node falls.
 XCwell_a well_a pa sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF
 XCwell_b well_b pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Cwire_well_a pa vss 1f
-Cwire_well_b pb vss 1f
 
 * start-up diode
 * With a discharged output the first falling clocks pull the inputs of stages 2 and 3

@@ -23,7 +23,7 @@ xcout9 vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdivider vout tap rangeq en vddh vdd vss divider
 xamp vreg tap vctl boost rangeq ibias en vdd vss error_amp
 xwindow vref vreg tap boost stop wake en ibias vdd vss window_comp
-xvco vctl boost stop en ibias clk wake vdd vss vco
+xvco vctl boost stop rangeq en ibias clk wake vdd vss vco
 
 * sequencer; its pins carry the inverted stage clocks
 xsequencer clk en range align cka0 cka1 cka2 ckb0 ckb1 ckb2 sega0 sega1 sega2 segb0 segb1 segb2

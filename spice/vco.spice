@@ -1,6 +1,6 @@
 * vco: current-starved ring with an exponential control law, wake delay and clean stop
 
-.subckt vco vctl boost stop en ibias clk wake vdd vss
+.subckt vco vctl boost stop rangeq en ibias clk wake vdd vss
 
 * enable buffers
 XEN1N en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,7 +42,11 @@ XMIN x vctl c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * up to 45% fast for a few periods at fast_hot. The RC spreads it over about 10 ns.
 XRBS boost bst_g vss sky130_fd_pr__res_xhigh_po w=0.35 l=56  $ 410 kohm
 XCBS bst_g vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ 22 fF, bottom plate on vss
-XMBST x bst_g c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Boost takes the ring to its top rate only in the 9.0 V range. At 5.0 V each packet is
+* about 3% of the output, and a burst at the top rate put four of them past the stop
+* threshold before the comparator could halt it, so there boost only steers.
+XMBST x bst_g bst_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBSR bst_s rangeq c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCL1 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two copies of the IBIAS diode, 10 uA clamp
 XMCL2 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD x x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.25 mirrors within 10% over Vsd, l=0.15 does not

@@ -151,3 +151,90 @@ def test_startup_unsettled_at_the_end_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
     assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "0"]) == 1
     assert "longer than the run" in capsys.readouterr().err
+
+
+def test_offset_start_skips_the_first_packet(tmp_path, capsys):
+    # 9.27 V at the start, falling to the first packet at 3 us, then the 9.0 to 8.85 V sawtooth
+    time, vout = sawtooth(9.0, 0.15, 3e-6, stop=12.5e-6)
+    vout += np.clip(1 - time / 3e-6, 0, 1) * 0.27
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["offset", str(tmp_path / "v.txt")]) == 0
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.split("\n") if " = " in line)}
+    assert "2 whole packet periods from 6.000 us" in out
+    assert figures["peak_pct"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["trough_pct"] == pytest.approx(-0.15 / 9 * 100, abs=2e-3)
+    assert figures["vout_err_pct"] == pytest.approx(-0.075 / 9 * 100, abs=3e-3)
+    assert figures["excursion_pct"] == pytest.approx(0.15 / 9 * 100, abs=2e-3)
+    assert figures["packet_period_us"] == pytest.approx(3.0, abs=1e-2)
+
+
+def test_offset_start_with_one_packet_fails(tmp_path, capsys):
+    time, vout = sawtooth(9.27, 0.15, 3e-6, stop=5e-6)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["offset", str(tmp_path / "v.txt")]) == 1
+    assert "no whole packet period after the first" in capsys.readouterr().err
+
+
+def test_offset_start_garbled_file_fails(capsys):
+    assert measure.main(["offset", str(CASES / "garbled_wrdata.txt")]) == 1
+    assert "garbled_wrdata.txt:2" in capsys.readouterr().err
+
+
+def range_change(stop, level, overshoot):
+    """9.0 V until a wake at 1 us, then a fall to the level, which it overshoots by a decaying sine."""
+    time = np.linspace(0, stop, 20001)
+    vout = np.interp(time, [0, 1e-6, 3e-6], [9.0, 9.0, level])
+    later = time > 3e-6
+    vout[later] -= overshoot * np.sin(np.pi * (time[later] - 3e-6) / 1e-6) * np.exp(-(time[later] - 3e-6) / 1e-6)
+    return time, vout
+
+
+def test_change_enters_then_settles(tmp_path, capsys):
+    time, vout = range_change(8e-6, 5.0, 0.3)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0), np.full(time.size, 1e-6))
+    assert measure.main(["change", str(tmp_path / "v.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # 3% above 5.0 V is 5.15 V, reached on the 2 us ramp from 9.0 V after (9 - 5.15)/4 of it
+    assert float(figures["enter_us"]) == pytest.approx(2 * 3.85 / 4, abs=2e-3)
+    assert float(figures["trough_pct"]) < -3 and float(figures["peak_pct"]) == pytest.approx(3.0, abs=0.01)
+    # back inside for good once 0.3 sin(pi x) exp(-x) falls below 0.15 V, x in us after the ramp
+    x = np.linspace(0, 1, 100001)
+    last = x[np.nonzero(0.3 * np.sin(np.pi * x) * np.exp(-x) > 0.15)[0][-1]]
+    assert float(figures["settle_us"]) == pytest.approx(2 + last, abs=2e-3)
+
+
+def test_change_unsettled_gives_no_settling(tmp_path, capsys):
+    time, vout = range_change(3.4e-6, 5.0, 0.6)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0), np.full(time.size, 1e-6))
+    assert measure.main(["change", str(tmp_path / "v.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "enter_us =" in out and "settle_us is not given" in out and "settle_us =" not in out
+
+
+def test_change_that_never_enters_fails(tmp_path, capsys):
+    time, vout = range_change(2.5e-6, 5.0, 0)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0), np.full(time.size, 1e-6))
+    assert measure.main(["change", str(tmp_path / "v.txt")]) == 1
+    assert "never enters 3% of 5 V" in capsys.readouterr().err
+
+
+def test_offset_start_ignores_rises_before_after(tmp_path, capsys):
+    time, vout = sawtooth(9.0, 0.15, 3e-6, stop=12.5e-6)
+    vout += np.clip(1 - time / 3e-6, 0, 1) * 0.27
+    vout[(time > 10e-9) & (time < 20e-9)] += 0.05
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["offset", str(tmp_path / "v.txt"), "--after", "0.1e-6"]) == 0
+    assert "first packet at 3.000 us" in capsys.readouterr().out
+
+
+def test_offset_start_takes_a_burst_as_one_packet(tmp_path, capsys):
+    # four rises 20 ns apart at 3 us, then single packets every 3 us
+    time, vout = sawtooth(9.0, 0.15, 3e-6, stop=12.5e-6)
+    for start in (3.02e-6, 3.04e-6, 3.06e-6):
+        vout[time >= start] += np.clip((time[time >= start] - start) / 2e-9, 0, 1) * 0.05
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["offset", str(tmp_path / "v.txt"), "--gap", "0.5e-6"]) == 0
+    assert "mean over 2 whole packet periods from 6.000 us" in capsys.readouterr().out
+    assert measure.main(["offset", str(tmp_path / "v.txt")]) == 0
+    assert "from 3.020 us" in capsys.readouterr().out

@@ -33,6 +33,8 @@ Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each
 | block | file |
 |---|---|
 | pump stage, with its segment drivers | `spice/pump_stage.spice` |
+| pump stage layout (klayout.db), drawn into `build/gds/` | `scripts/draw_pump_stage.py`, picture by `scripts/plot_layout.py` |
+| extracted stage with its fingers merged | `scripts/merge_fingers.py` (`make extracted`) |
 | clock drivers, main and gate size | `spice/clock_driver.spice` |
 | error amplifier with boost steering | `spice/error_amp.spice` |
 | window comparator and regulation point | `spice/window_comp.spice` |
@@ -42,7 +44,9 @@ Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each
 | sequencer in ngspice (d_cosim with Icarus) | `spice/sequencer_cosim.spice` |
 | top level | `spice/stimpump.spice` |
 
-Every figure below comes from the schematic with junction areas and estimated wire loads; no block is drawn yet.
+The pump stage is drawn. Its layout has the 48 MIM units of one size in a common-centroid checkerboard of the two branches, the six drivers beside the array with bottom-plate wires of equal length, and the switches above, each region in its own well and guard ring. Every whole-circuit bench simulates the three stages from the stage's extracted netlist (capacitance only), and the other blocks from their schematics with junction areas and estimated wire loads. `signoff/pump_stage.toml` holds the drawn stage to DRC, LVS and its two rows.
+
+![pump_stage layout](doc/pump_stage_layout.png)
 
 ## Results
 
@@ -95,8 +99,12 @@ On a fresh machine with the kits and tools installed:
 make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
 make plots   # the same run, copied to doc/vout_tt.png
 make stage   # the pump chain alone at every corner, outside CI
+make layout  # build/gds/pump_stage.gds; make extracted adds its merged extraction
+make stage-next  # the next stage of the drawn-stage bench, again after each edit of spice/pump_stage.spice
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
 ```
+
+Four more targets make the records outside CI that `doc/crossings.rst` keeps, from `benches/crossings.toml`: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make power-down` (VDDH removed with VOUT charged), `make noload-starts` and `make range-toggle`.
 
 `bash .ci/run` installs the system packages it needs and calls `make test`. pytest and matplotlib come from PyPI into `build/venv`.
 
