@@ -20,6 +20,9 @@ bsetting setting 0 v={vset}
 bfrom from 0 v={tfrom}
 
 .save v(vout) v(setting) v(from) i(vsupply) i(vcore) v(xdut.cka0) v(xdut.cka1) v(xdut.cka2) v(xdut.vctl)
+* Gear integration: with the trapezoidal rule the fast_hot 5.0 V runs stopped with "timestep too
+* small" at 73 ps in the sequencer's output bridge once the drawn stage was simulated.
+.options method=gear
 .tran 1n {tstop}
 
 * ripple and efficiency, loaded

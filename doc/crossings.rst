@@ -4,10 +4,14 @@ Records outside CI
 These are the runs that stimpump's signoff corners leave out: each block's
 shortest bench at the crossings of the specification's ranges, a power-down
 with a charged output, the no-load starts and a change of RANGE while
-enabled. Every figure comes from ``signoff sim benches/crossings.toml`` on
-the schematics with junction areas and estimated wire loads, at the project
-tree of commit 09d083f with the benches added here. Each section names its
-make target and bench. The runs used the commands of the targets, some with
+enabled. Every figure comes from ``signoff sim benches/crossings.toml``.
+The window comparator, the power-down, the no-load starts at 9.0 V and the
+range change were run on the circuit of commit 3ded8ac, with the drawn
+stage's extraction in every whole-circuit run. The setpoint, loop and pump
+chain at the crossings and the no-load starts at 5.0 V are from the
+schematics of commit 09d083f, before the divider, window comparator and VCO
+changes and before the stage was drawn. Each
+section names its make target and bench. The runs used the commands of the targets, some with
 ``-j 1`` in place of ``-j 2`` so that no more than two ran at once. Bold
 figures miss a limit or a budget, and the section on misses gives their
 reasons. No circuit was changed for these records.
@@ -49,11 +53,16 @@ limits are the project's own rows: boost from -2 to -1%, stop from 1.5 to
 ================  =========  ========  ================  ===============
 corner            boost (%)  stop (%)  boost delay (ns)  stop delay (ns)
 ================  =========  ========  ================  ===============
-ss_cold_3v0       -1.513     2.008     9.32              9.08
-ff_hot_3v0        -1.489     1.984     **10.15**         **10.12**
-ss_passives_low   -1.526     2.017     9.98              9.82
-ff_passives_high  -1.491     1.995     9.32              9.10
+ss_cold_3v0       -1.515     2.021     8.51              8.14
+ff_hot_3v0        -1.492     2.002     9.37              9.02
+ss_passives_low   -1.552     2.043     9.35              8.97
+ff_passives_high  -1.475     2.015     8.49              8.04
 ================  =========  ========  ================  ===============
+
+On commit 09d083f's comparator, with 280 kohm loads and half the tail
+current, the delays at ff_hot_3v0 were 10.15 and 10.12 ns, over the 10 ns
+rows. The present loads of 140 kohm with twice the current bring every
+crossing under 9.4 ns.
 
 Setpoint
 ~~~~~~~~
@@ -152,16 +161,16 @@ ramp to the end of the run. The limits are the specification's 5.5 V and
 =========  ==============  ==========  ==========  ==========
 corner     stage 1         stage 2     stage 3     divider
 =========  ==============  ==========  ==========  ==========
-tt         5.22, 5.11      4.85, 4.42  4.84, 4.36  4.50, 5.24
-slow_cold  4.91, 4.93      4.74, 4.31  4.73, 4.15  4.50, 5.44
-fast_hot   **5.85**, 5.58  4.88, 4.54  4.88, 4.53  4.50, 5.02
+tt         5.24, 5.08      4.80, 4.35  4.78, 4.31  4.50, 5.24
+slow_cold  4.88, 4.91      4.70, 4.24  4.69, 4.12  4.50, 5.44
+fast_hot   **5.84**, 5.50  4.81, 4.46  4.80, 4.45  4.51, 5.02
 =========  ==============  ==========  ==========  ==========
 
 The other devices (amplifier, comparator, VCO and logic on VDD) see at most
 VDD, and VOUT holds 8.998 V to the end of every run. The stages take a few
 nanoseconds to settle from the running operating point into park, so the
 script prints the first 0.2 us apart and nothing is judged on it (stage 1
-reaches 5.43, 5.25 and 5.65 V there at tt, slow_cold and fast_hot).
+reaches 5.39, 5.21 and 5.59 V there at tt, slow_cold and fast_hot).
 
 No-load starts
 --------------
@@ -177,26 +186,25 @@ whole packet periods that follow. It also prints the largest error after the
 first packet, and the highest and lowest error of the whole run. The mean is
 held to the specification's 3%.
 
-=======  =====  =========  =============  ===========  ===========================  ===========  ==========
-setting  start  mean (%)   whole periods  period (us)  largest after the first (%)  highest (%)  lowest (%)
-=======  =====  =========  =============  ===========  ===========================  ===========  ==========
-9.0 V    +3%    +2.02      8              1.51         2.97                         +3.38        -1.37
-9.0 V    -3%    +2.15      6              1.56         2.99                         +7.00        -3.72
-5.0 V    +3%    **+3.29**  1              3.84         6.11                         +6.11        +1.74
-5.0 V    -3%    **none**   0                                                        **+15.44**   -3.00
-=======  =====  =========  =============  ===========  ===========================  ===========  ==========
+=======  =====  =========  ===========  ===========================  ===========  ==========
+setting  start  mean (%)   period (us)  largest after the first (%)  highest (%)  lowest (%)
+=======  =====  =========  ===========  ===========================  ===========  ==========
+9.0 V    +3%    +2.17      1.52         3.20                         +3.45        -1.41
+9.0 V    -3%    +2.30      1.66         3.27                         +6.86        -3.73
+=======  =====  =========  ===========  ===========================  ===========  ==========
 
-The simulations ran with an earlier post step that did not join the rises of
-a burst. The figures above come from the post step now in
-``benches/crossings.toml``, run afterwards on each run's waveform file. At
-5.0 V from 3% low only one packet (the wake's burst) falls inside the run, so
-the post step gives no mean and fails, as it must.
+The two 5.0 V starts stop on this circuit with "timestep too small" at about
+75 ps in the sequencer's output bridge. The signoff benches of the 5.0 V
+range met the same stop at fast_hot and now use Gear integration, but the
+no-load start deck still uses the trapezoidal rule. On commit 09d083f they
+gave a mean of **+3.29%** over the run's one whole period from 3% high, and
+from 3% low only the wake's burst, which reached **+15.44%**, fell inside the
+16 us, so the post step gave no mean and failed, as it must.
 
 At 9.0 V both starts settle to the no-load mean of about +2%. From 3% low the
-wake's boost burst takes VOUT to +7.0%, and the divider's current brings it
-back in about 6 us. At 5.0 V from 3% high each packet after a stop is larger
-than the last (0.07, 0.13, then 0.20 V). At 9.0 V from 3% high, VOUT falls
-by 0.27 V in 80 ns at 12.3 us, a packet run backwards from the output into
+wake's boost burst takes VOUT to +6.9%, and the divider's current brings it
+back in about 6 us. On commit 09d083f, at 9.0 V from 3% high, VOUT fell by
+0.27 V in 80 ns at 12.3 us, a packet run backwards from the output into
 stage 3.
 
 Range change while enabled
@@ -213,26 +221,26 @@ the time from the wake until VOUT first enters 3% of the new setting, the
 time after which it stays there, and its highest error after entering. The
 runs last 3 us, except the downward change at no load, which lasts 140 us.
 
-============  ====  ======================  ====================  ====================  ==============  ================  =======================  =======
-change        load  range latched, EN high  range after the wake  VOUT at the park (%)  enters 3% (us)  stays in 3% (us)  highest after entry (%)  end (%)
-============  ====  ======================  ====================  ====================  ==============  ================  =======================  =======
-9.0 to 5.0 V  none  1                       0                     -1.04                 122.6           **none**          **+9.10**                +4.79
-5.0 to 9.0 V  none  0                       1                     -0.39                 0.513           0.850             +3.15                    +2.29
-9.0 to 5.0 V  1 mA  1                       0                     +0.37                 0.807           1.591             +3.56                    +0.04
-5.0 to 9.0 V  1 mA  0                       1                     +1.83                 0.712           0.712             +2.06                    +1.56
-============  ====  ======================  ====================  ====================  ==============  ================  =======================  =======
+============  ====  ======================  ====================  ====================  ==============  ================  =======
+change        load  range latched, EN high  range after the wake  VOUT at the park (%)  enters 3% (us)  stays in 3% (us)  end (%)
+============  ====  ======================  ====================  ====================  ==============  ================  =======
+9.0 to 5.0 V  none  1                       0                     -1.05                 124.5           **none**          +3.01
+5.0 to 9.0 V  none  0                       1                     -0.37                 0.517           0.517             +2.03
+9.0 to 5.0 V  1 mA  1                       0                     -0.23                 0.803           2.056             +1.10
+5.0 to 9.0 V  1 mA  0                       1                     +1.23                 0.721           0.721             +1.35
+============  ====  ======================  ====================  ====================  ==============  ================  =======
 
 In every run the latch keeps the old range while EN is high and takes the
 new one at the park, and VOUT holds its old setting until then, so the change
 takes effect at the next wake.
 
 The range-change time for the datasheet is that of the downward change at no
-load, 122.6 us from the wake to 3% of 5.0 V at tt. The divider and the parked
-chain discharge 200 pF alone, since the stop side holds the VCO. From 72 to
-98 us VOUT stays near 5.9 V while the VCO gives no edge, so charge still held
-in the chain's capacitors feeds the output. We did not save the stage nodes
-in that run and have not found which ones. At 132.4 us VOUT reaches the boost
-threshold, and the burst at the top rate takes it outside 3% again.
+load, 124.5 us from the wake to 3% of 5.0 V at tt. The divider and the parked
+chain discharge 200 pF alone, since the stop side holds the VCO. After
+entering, a packet takes VOUT to +5.2%, and it ends the 140 us run at +3.0%.
+On commit 09d083f VOUT stayed near 5.9 V from 72 to 98 us while the VCO gave
+no edge, so charge still held in the chain's capacitors fed the output; we
+did not save the stage nodes and have not found which ones.
 
 Misses
 ------
@@ -240,26 +248,14 @@ Misses
 Each miss below, other than the architecture's budgets, is listed in
 ``signoff/pending``.
 
-Window delay at ff_hot_3v0
-   Both delays are over 10 ns there. At fast_hot, with the same process and
-   temperature but low resistors, the README's signoff run gives 9.74 and 9.64
-   ns, and ss_passives_low comes within 20 ps of the limit. So the delay grows
-   with the resistance, the temperature and slow transistors, while the
-   signoff corners pair 85 C with low resistors and -20 C with high ones,
-   which cancel. The likely pole is at the first stage's 280 kohm poly loads.
-   Lower load resistors with a larger tail current, to keep the first stage's
-   gain of 15, would restore the margin. ss at 85 C with high resistors should
-   be slower still. We have not run it, and it belongs among the window rows'
-   corners.
-
 Stage 1 oxide at power-down, fast_hot
    With VDDH gone, stage 1's input is at 0 V, and its main node B follows the
    input down through the input NMOS's junction to its p-well, which sits on
-   the input. The stage output keeps its charge (5.58 V at the end of the
-   run, about 2 VDDH - D from the operating point), and the later stages hold
-   the rest of VOUT. The branch A output PMOS, whose gate is main node B, then
-   has 5.58 V from gate to source and 5.85 V to its n-well, over 5.5 V from
-   1.17 us on and still rising when the run ends. Nothing sets how the held
+   the input. The stage output keeps its charge (about 2 VDDH - D from the
+   operating point), and the later stages hold the rest of VOUT. The branch A
+   output PMOS, whose gate is main node B, then has 5.84 V to its n-well
+   (5.85 V on commit 09d083f, where it was still rising when the run ended at
+   2.5 us). Nothing sets how the held
    9 V divides across the parked stages, and stage 1 takes the largest share
    because its input falls the furthest. One fix is a clamp across each stage
    from output to input that conducts only above about 4.5 V, such as a stack
@@ -268,17 +264,14 @@ Stage 1 oxide at power-down, fast_hot
    of VOUT and the stage outputs, powered from VOUT, when VDDH falls. Neither
    has been simulated.
 
-Light-load overshoot in the no-load starts and the range change
-   The 5.0 V starts and the downward range change at no load miss through the
-   overshoot of a burst after a stop, which ``signoff/pending`` already lists
-   as ``light_load_wake``. From 3% high the packets grow and the mean over the
-   run's one period is over 3%. From 3% low the wake's burst overshoots by
-   15% and no second packet comes within 16 us, so there is no mean. After the
-   range change the first burst takes VOUT outside 3% and it has not settled
-   when the run ends. Longer runs would give more periods, but the overshoot
-   itself is the fault.
+Light-load packets in the 5.0 V starts and the range change
+   At 5.0 V and light load each packet is 3 to 4.5% of VOUT, which
+   ``signoff/pending`` lists as ``light_load_packets``. On commit 09d083f the
+   5.0 V starts missed through it, and after the downward range change a
+   packet takes VOUT outside 3% again and it has not settled when the run
+   ends.
 
-Backward packet at 9.0 V, no load, fast_hot
+Backward packet at 9.0 V, no load, fast_hot (commit 09d083f)
    No limit is broken, but VOUT loses 3% in 80 ns. The slot order keeps each
    output PMOS off while its node falls only as long as the other main node,
    its gate, stays above VOUT. After a stop of about a microsecond that node
@@ -294,7 +287,9 @@ Budgets of the architecture
    row of the specification, and the first is already listed.
 
 Not run
-   ss at 85 C, ff at -20 C and the crossings at VDDH 3.6 V. The power-down
+   ss at 85 C, ff at -20 C and the crossings at VDDH 3.6 V. The setpoint,
+   loop and pump chain at the crossings were not run again on commit 3ded8ac.
+   The power-down
    keeps VDD on, and it starts from the operating point rather than from a
    disable at a chosen slot.
 
@@ -318,5 +313,6 @@ range_toggle, 1 mA     tt                       2     3 us                    13
 =====================  =======================  ====  ======================  ===================  ===========
 
 The upward change at 1 mA is the costliest run, since the pump runs at its
-top rate for much of it. Runs repeated after a change to a deck or a script
-took about 35 CPU-minutes more and are not in the table.
+top rate for much of it. The table gives the runs on commit 09d083f. Runs
+repeated after a change to a deck or a script took about 35 CPU-minutes more,
+and the reruns on commit 3ded8ac are not in the table.

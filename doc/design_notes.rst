@@ -385,6 +385,13 @@ Extracted stage with one device per finger
    length into one device, which is exact with capacitance-only extraction,
    and the runs take 1.3 times the schematic's time.
 
+Timestep too small with the drawn stage
+   With the drawn stage's extraction, the fast_hot runs in the 5.0 V range
+   stopped with "timestep too small" at 73 ps in the sequencer's output
+   bridge, before EN rose. A shunt to ground on every node did not help. The
+   regulation and load-step decks now use Gear integration, and those runs
+   complete (4.96% for the 5.0 V step at fast_hot).
+
 Stop steering at a wake overshoot
    The stop side first steered the compensation node down to a target near
    half the 0.1 mA rate. At 1 mA the overshoot after each wake tripped it, the
@@ -400,7 +407,10 @@ Light-load wake overshoot
    load during the wake delay. The VCO starts at the slow light-load rate, so
    boost trips, and one burst at the top rate adds 0.3 to 0.6 V (+4.5% at
    9.0 V and +10% at 5.0 V at tt before the load step) that the light load
-   removes only slowly. Open.
+   removes only slowly. The dip came from the divider's tap, which read 1.4%
+   low for a microsecond after closing (Tap low for a microsecond after
+   closing). With that fixed, no wake trips boost at 0.1 mA, and what remains
+   at 5.0 V is the size of each packet (3 to 4.5% of VOUT at light load).
 
 Settling time as a lower bound
    Where VOUT was still outside 3% when a load-step window ended, the script

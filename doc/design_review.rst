@@ -96,7 +96,7 @@ First review
      - None yet. The run shows stage 1 keeping most of its output while its
        input falls to 0 V, and ``doc/crossings.rst`` gives the fixes we see.
      - ``make power-down``, recorded in ``doc/crossings.rst``; stage 1 holds
-       5.85 V of oxide at fast_hot and is listed in ``signoff/pending``
+       5.84 V of oxide at fast_hot and is listed in ``signoff/pending``
 
 Second review
 -------------
@@ -105,9 +105,8 @@ The first design was measured at its landing and the revised plan was read
 again against those figures. Findings 12 to 20 come from the measurements and
 21 to 25 from the reading of the revised plan.
 
-Whole-circuit figures in the status column are from the same run of
-``signoff run signoff/stimpump.toml`` as the README's results, on the
-schematics. Figures said to be on the chain alone are from
+Whole-circuit figures in the status column are from the same runs as the
+README's results (commit 3ded8ac), with the drawn stage's extraction. Figures said to be on the chain alone are from
 ``scripts/stage.py`` (``make stage``) at the corner named.
 
 .. list-table::
@@ -125,7 +124,7 @@ schematics. Figures said to be on the chain alone are from
        slow_cold.
      - vout_accuracy, 5.0 V load step
      - Both segments swing in both ranges, three slots after their main
-       capacitor. Fixed at 1 mA: 5.0 V at 1 mA is within 3% at every corner (+0.47% to +2.97%). The 5.0 V load step stays open (light-load wake, below).
+       capacitor. Fixed at 1 mA: 5.0 V at 1 mA is within 3% at every corner (+0.64% to +2.79%). The 5.0 V load step stays open (light-load packets, below).
      - regulation and load_step at vset = 5, every corner
    * - 13
      - With a linear VCO law the 0.1 mA point sits in the VCO's dead zone,
@@ -133,38 +132,38 @@ schematics. Figures said to be on the chain alone are from
        relaxation cycle.
      - loop_phase_margin
      - Exponential VCO law, continuous down to the 0.1 mA rate at fast_hot.
-       Fixed: 52.8 to 59.4 degrees over the four loop points at every corner.
+       Fixed: 50.8 to 58.7 degrees, the least of the four loop points at each corner.
      - loop at 0.1 and 1 mA in both ranges
    * - 14
      - A 1 to 0.1 mA release overshoots +5.7% at tt and 9.0 V, because only
        the linear loop can slow the VCO.
      - release, open disconnect at a disable
-     - Stop side of the window comparator at about 2% high. Fixed at 9.0 V (2.2% to 3.5%). At 5.0 V the release finds the output already high (4.8% to 8.0%), open. The stop side halts the VCO but no longer steers, because steering to the release target turned every wake overshoot at 1 mA into a relaxation.
+     - Stop side of the window comparator at about 2% high. Fixed: 0.80% to 2.89% at 9.0 V and 3.50% to 4.83% at 5.0 V, where settling within 3% stays open at tt and fast_hot. The stop side halts the VCO but no longer steers, because steering to the release target turned every wake overshoot at 1 mA into a relaxation.
      - load_step rows ``load_release_*``; stress ``release_peak_v``
    * - 15
      - The amplifier output slews 0.33 V/us from low after a wake, so start-up
        hangs about 2.5% low for microseconds.
      - startup
      - The window comparator steers the compensation node while tripped.
-       Fixed: start-up 1.26 to 1.75 us.
+       Fixed: start-up 0.79 to 1.88 us.
      - startup at every corner
    * - 16
      - A 2.5% droop trip plus comparator, VCO and sequencer delays lets the
        load step reach 5.8 to 8.8% at 9.0 V and 15 to 75% at 5.0 V.
      - load_step_excursion
-     - Boost at about 1.5% low within 10 ns at slow_cold. Fixed at 9.0 V (3.0% to 4.1%). Open at 5.0 V (6.9% to 9.3%).
+     - Boost at about 1.5% low within 10 ns at slow_cold, to the top rate only in the 9.0 V range. Fixed at 9.0 V (2.93% to 3.83%). Open at 5.0 V (4.96% to 8.39%).
      - load_step in both ranges; window rows
    * - 17
      - In the first periods of a start-up a boosted input-NMOS gate sits VDDH
        above a main node that has not risen (5.52 V tt, 5.63 V slow_cold).
      - stress_oxide
-     - A 12 um refresh pair tracks the input's start-up swing, 5.23 V on the chain alone at slow_cold. The whole circuit still gives 5.53 V at slow_cold, open.
+     - A 12 um refresh pair tracks the input's start-up swing. Fixed: 5.05 to 5.23 V in the whole circuit.
      - stress at every corner
    * - 18
      - Driver edges and transfers run into the next slot at the 1 mA rate at
        slow_cold, so the staggered peaks overlap (ratio 0.745).
      - peak_ratio
-     - A slower segment edge, 350 um output PMOS and a well lift bring the chain alone to 0.70 at slow_cold. The whole circuit gives 0.742 there, open.
+     - A slower segment edge, 350 um output PMOS and a well lift bring the chain alone to 0.70 at slow_cold. The whole circuit gives 0.741 there with the drawn stage (0.685 with its first drawing), open.
      - peak at every corner
    * - 19
      - The regulation and peak windows followed the wake's overshoot, so their
@@ -177,13 +176,13 @@ schematics. Figures said to be on the chain alone are from
      - A clean clone's CI took 87 minutes and 529 CPU-minutes with ten runs
        cut at their limit.
      - CI cannot land
-     - Each bench budgeted in simulated microseconds. 273 CPU-minutes with no run cut, over 150, open.
+     - Each bench budgeted in simulated microseconds, strings in long sections, extracted fingers merged. About 190 CPU-minutes with no run cut, over 150, open.
      - the README's CPU table
    * - 21
      - Every transfer carries about C D whatever the load, so with the whole
        22 pF swinging at once the 5.0 V sawtooth is 6.9% at fast_hot.
      - 5.0 V settle, window
-     - Split drive, two half packets per transfer. Fixed: the sawtooth is 104 to 192 mV at 9.0 V, 1 mA.
+     - Split drive, two half packets per transfer. Fixed at 9.0 V: 97 to 192 mV of ripple at 1 mA. At 5.0 V and light load a packet is still 3 to 4.5%, which the no-load and load-step rows there miss by.
      - ripple and load_step at 5.0 V, fast_hot
    * - 22
      - The loop gain is 3.1 to 4.2 times higher at 5.0 V, so one compensation
@@ -202,13 +201,13 @@ schematics. Figures said to be on the chain alone are from
        so honest no-load means cost some 750 CPU-minutes.
      - CI cannot run
      - About 10 uA in the divider, no-load means over whole packet periods.
-       Fixed: 10 to 13 uA in the 77-unit divider, no-load supply 70.7 uA at tt.
+       Fixed: 10 to 13 uA in the 77-unit divider, no-load supply 92.0 uA at tt.
      - regulation at no load, the CPU table
    * - 25
      - An ungated boost steers the compensation node up during the wake
        delay and starts a charged output at the top rate.
      - device damage, ratchet
-     - Wake gates both comparator outputs and the steering. Fixed, with the wake delay lengthened to about 300 ns so that the regulation point has settled.
+     - Wake gates both comparator outputs and the steering. Fixed, with the wake delay lengthened to about 300 ns so that the regulation point has settled, and the divider's dummy and trim set so that the tap starts within 0.2% of its final value at tt.
      - stress ``wake5_peak_v`` and ``wake9_peak_v``
 
 Other cases on the first design

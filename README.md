@@ -12,7 +12,7 @@ stimpump is an on-chip positive high-voltage supply for the electrode drivers of
             (each pump_stage holds its six drivers, flying and gate capacitors)
 ```
 
-Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each branch's flying capacitor is split into a 10 pF main and a 12 pF segment, and the segment's bottom plate rises three slots after the main plate's, so each transfer lands as two packets and each VDDH edge charges about half the capacitance. Regulation is pulse-frequency. A five-transistor OTA compares the divided output with a regulation point at 75/77 of VREF and sets the control of a five-stage ring VCO, whose rate rises about a decade per 110 to 160 mV, so the loop's crossover follows the stage clock from 0.1 to 1 mA. The compensation resistor is switched with the latched range. A window comparator on the same tap pulls the VCO to its top rate when the output falls 1.5% below its setting, and steers the compensation node up meanwhile; it halts the VCO when the output rises 2% above. A wake delay of about 300 ns holds the VCO and gates both comparator outputs until the divider and the regulation point have settled. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
+Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each branch's flying capacitor is split into a 10 pF main and a 12 pF segment, and the segment's bottom plate rises three slots after the main plate's, so each transfer lands as two packets and each VDDH edge charges about half the capacitance. Regulation is pulse-frequency. A five-transistor OTA compares the divided output with a regulation point at 75/77 of VREF and sets the control of a five-stage ring VCO, whose rate rises about a decade per 110 to 160 mV, so the loop's crossover follows the stage clock from 0.1 to 1 mA. The compensation resistor is switched with the latched range. A window comparator on the same tap steers the compensation node up when the output falls 1.5% below its setting, and in the 9.0 V range also pulls the VCO to its top rate; it halts the VCO when the output rises 2% above. A wake delay of about 300 ns holds the VCO and gates both comparator outputs until the divider and the regulation point have settled. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
 
 ## Ports
 
@@ -50,46 +50,53 @@ The pump stage is drawn. Its layout has the 48 MIM units of one size in a common
 
 ## Results
 
-All figures are from one `signoff run signoff/stimpump.toml` on the schematics of commit 9285c4e in the project tree, except supply_disabled, which is from `signoff sim signoff/stimpump.toml supply --corner tt` after its disabled window went back to 2 us (commit 747d618). Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA of that run (`make sim` repeats it). VOUT starts at its setting, the stages' main edges fall one slot apart, and the window from 0.8 to 1.1 us still carries the last 50 mV of the overshoot that follows the wake.
+The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 3ded8ac, except the regulation and load-step benches, which were run again with `signoff sim signoff/stimpump.toml regulation load_step` at every corner after those two decks moved to Gear integration (the fast_hot 5.0 V runs had stopped with "timestep too small" at 73 ps). Every whole-circuit run simulates the drawn stage's extraction. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA on the schematic stage of commit 9285c4e (`make sim` repeats the run on the present design).
 
 ![VOUT and stage clocks at tt](doc/vout_tt.png)
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_tt (9.0 V, 1 mA) | within 3% | -0.25% | | | met |
-| vout_accuracy, 9.0 V, 1 mA | within 3% | -0.25% | -1.27% | +1.94% | met |
-| vout_accuracy, 5.0 V, 1 mA | within 3% | +1.86% | +0.47% | +2.97% | met |
-| vout_accuracy, 9.0 V, no load | within 3% | +2.34% | +1.03% | +2.11% | met |
-| vout_accuracy, 5.0 V, no load | within 3% | +0.66% | +3.89% | no figure (timestep too small) | not met |
-| efficiency | at least 40% | 49.5% | 46.3% | 43.0% | met |
-| ripple | at most 250 mV | 104 mV | 163 mV | 192 mV | met |
-| setpoint_mismatch (30 samples each range, tt) | within 3% | -1.09% to +2.13% | | | met |
-| startup | at most 2 us | 1.75 us | 1.26 us | 1.74 us | met |
-| peak_ratio | at most 0.70 | 0.596 | 0.742 | 0.556 | not met |
-| load_step_excursion, 9.0 V | at most 5% | 4.07% | 3.21% | 2.98% | met |
-| load_step_settle, 9.0 V | at most 1.5 us | 0.02 us | 0.14 us | 0 | met |
-| load step at 5.0 V (own rows) | 5%, 1.5 us | 9.34%, unsettled | 6.90%, 0.58 us | 9.18%, unsettled | not met |
-| load release at 9.0 V (own rows) | 5%, 1.5 us | 2.43%, 0 | 2.23%, 0 | 3.46%, 0.13 us | met |
-| load release at 5.0 V (own rows) | 5%, 1.5 us | 6.41%, 0.32 us | 4.78%, 0.22 us | 8.02%, unsettled | not met |
+| function_tt (9.0 V, 1 mA) | within 3% | -0.44% | | | met |
+| vout_accuracy, 9.0 V, 1 mA | within 3% | -0.44% | -1.86% | +1.86% | met |
+| vout_accuracy, 5.0 V, 1 mA | within 3% | +1.49% | +0.64% | +2.79% | met |
+| vout_accuracy, 9.0 V, no load | within 3% | +2.37% | +1.29% | +2.57% | met |
+| vout_accuracy, 5.0 V, no load | within 3% | +0.72% | +3.38% | no figure (one counted packet in 13 us) | not met |
+| efficiency | at least 40% | 44.8% | 41.3% | 41.5% | met |
+| ripple | at most 250 mV | 97 mV | 192 mV | 169 mV | met |
+| setpoint_mismatch (30 samples each range, tt) | within 3% | -1.60% to +1.65% | | | met |
+| startup | at most 2 us | 0.79 us | 1.26 us | 1.88 us | met |
+| peak_ratio | at most 0.70 | 0.584 | 0.741 | 0.562 | not met |
+| load_step_excursion, 9.0 V | at most 5% | 2.93% | 3.61% | 3.83% | met |
+| load_step_settle, 9.0 V | at most 1.5 us | 0 | 0.57 us | 0.16 us | met |
+| load step at 5.0 V (own rows) | 5%, 1.5 us | 8.39%, 0.26 us | 5.01%, 0.03 us | 4.96%, 0.29 us | excursion not met |
+| load release at 9.0 V (own rows) | 5%, 1.5 us | 0.80%, 0 | 1.97%, 0 | 2.89%, 0 | met |
+| load release at 5.0 V (own rows) | 5%, 1.5 us | 4.16%, unsettled | 3.50%, 0.57 us | 4.83%, unsettled | settle not met |
 | supply_disabled | at most 1 uA | 0.60 uA | | | met |
-| supply_noload | at most 150 uA | 70.7 uA | | | met |
-| stress_oxide (VDDH 3.6 V) | at most 5.5 V | 5.36 V | 5.53 V | 5.21 V | not met |
+| supply_noload | at most 150 uA | 92.0 uA | | | met |
+| stress_oxide (VDDH 3.6 V) | at most 5.5 V | 5.20 V | 5.23 V | 5.05 V | met |
 | stress_vds (VDDH 3.6 V) | at most 10.5 V | 5.45 V | 5.65 V | 5.23 V | met |
-| loop_phase_margin | at least 45 deg | 59.4 deg | 56.0 deg | 52.8 deg | met |
-| window boost and stop delay (own rows) | at most 10 ns | 9.56, 9.39 ns | 9.58, 9.32 ns | 9.74, 9.64 ns | met |
-| window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.83 to -1.22%, stop 1.66 to 2.56% | | | stop not met |
-| window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.155%, stop 0.199% | | | stop not met |
+| loop_phase_margin | at least 45 deg | 58.7 deg | 54.2 deg | 50.8 deg | met |
+| window boost and stop delay (own rows) | at most 10 ns | 8.81, 8.40 ns | 8.78, 8.25 ns | 9.05, 8.66 ns | met |
+| window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.71 to -1.28%, stop 1.66 to 2.29% | | | met |
+| window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.124%, stop 0.154% | | | met |
 | model, logic, flow rows | | not built yet | | | open |
 
-The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below. The stress run also prints the largest source or drain to body forward bias (1.54 to 1.72 V, an input NMOS drain to its p-well, which returns the charge to the stage input), the open divider's worst oxide at VOUT = 9.4 V (4.70 V at every corner, with the lower disconnect device's n-well diode), and VOUT's peak after each wake with a charged output (5.56 to 5.73 V in the 5.0 V range, 9.25 to 9.32 V in the 9.0 V range) and after a 1 mA release (9.20 to 9.30 V).
+The drawn stage on its own, from `signoff run signoff/pump_stage.toml` of the same commit (SIGNOFF PASS):
 
-The light-load wake is the main open fault. A wake dips the output by about 0.8% (the divider's compensation capacitors share VOUT's charge as the disconnect closes, and the load runs during the 300 ns delay), the VCO starts at the slow light-load rate, boost trips, and a burst at the top rate overshoots by several percent that only the light load can remove. It sets the 5.0 V step, release and no-load figures.
+| row or check | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| stage_current, drawn stage and schematic next stage | at least 1.1 mA | 1.571 mA | 1.326 mA | 1.738 mA |
+| stage_branch_match, extracted | at most 1% | 0.21% | 0.21% | 0.21% |
+| DRC (KLayout and Magic), LVS | clean, match | passed | | |
+| area | | 119,518 um2 (567.6 x 210.6 um) | | |
 
-Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below.
+
+At 5.0 V and light load each packet is 3 to 4.5% of VOUT, because the stage drop is (4 VDDH - VOUT)/3, against a window of 3.4% between the boost and stop thresholds. That sets the 5.0 V no-load, step and release figures that miss. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, and `doc/crossings.rst` keeps the runs outside CI (crossings, power-down, no-load starts, range change).
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool installed on the machine (`signoff help`), not part of this repository. `signoff run signoff/stimpump.toml` runs every bench at every corner of its rows and holds each figure to the specification's limits, which are locked in `signoff/stimpump.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason; that is the state of this design today.
+The project's sign-off is `signoff`, a tool installed on the machine (`signoff help`), not part of this repository. `signoff run signoff/stimpump.toml` runs every bench at every corner of its rows and holds each figure to the specification's limits, which are locked in `signoff/stimpump.limits.toml`. `signoff run signoff/pump_stage.toml` checks the drawn stage (DRC, LVS, extraction and its two rows against `signoff/pump_stage.limits.toml`), and `make test` runs both. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason; that is the state of this design today.
 
 ## Use
 
@@ -110,17 +117,19 @@ Four more targets make the records outside CI that `doc/crossings.rst` keeps, fr
 
 ## CPU time
 
-CPU minutes of the same `signoff run`, on 8 cores with eight runs at once, from the run folders' times (each ngspice run is single-threaded). The whole run took 43 minutes and 273 CPU-minutes, over the 150 CPU-minutes that a 2-core CI run allows, so that stays open.
+Minutes of each bench from the run folders' times (each ngspice run is single-threaded), with six to eight runs at once on this 8-core machine: regulation and load_step from their Gear runs, the rest from the `signoff run` of commit 3ded8ac. The whole stimpump run comes to about 190 CPU-minutes, over the 150 that a 2-core CI run allows, so that stays open. `signoff run signoff/pump_stage.toml` takes under a minute.
 
 | bench | runs | simulated us per run | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
-| regulation | 12 | 1.1 loaded, 7 at no load | 65 | 9 |
-| startup | 3 | 1.9 | 63 | 22 |
-| stress | 3 | 3.6 | 60 | 21 |
-| load_step | 6 | 2.0 | 33 | 8 |
-| peak | 3 | 1.45 | 22 | 9 |
-| loop (block runs) | 3 | | 16 | 6 |
-| window (block runs) | 33 | 2.5 | 8 | 0.4 |
-| supply | 1 | 12 | 6 | 6.5 |
-| setpoint (block runs) | 60 | 2 | 5 | 0.1 |
+| regulation | 12 | 1.1 loaded, 7 at no load (13 at 5.0 V) | 54 | 7 |
+| stress | 3 | 3.6 | 38 | 13 |
+| startup | 3 | 1.9 | 32 | 11 |
+| load_step | 6 | 2.0 | 29 | 6 |
+| loop (block runs) | 3 | | 18 | 6 |
+| peak | 3 | 1.45 | 11 | 4 |
+| supply | 1 | 12 | 4 | 4 |
+| window (block runs) | 33 | 2.5 | 3 | 0.1 |
+| setpoint (block runs) | 60 | 2 | 1 | 0.05 |
 | planted fault (regulation at tt) | 1 | 1.1 | 4 | 4 |
+
+Two changes cut the cost since the first full run of this design (273 CPU-minutes): the poly strings of the divider and the window comparator are a few long sections in place of 116 units, and the extracted stage's fingers are merged, which keeps the drawn stage at 1.3 times the schematic's cost in place of 3.6.
