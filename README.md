@@ -117,7 +117,7 @@ Four more targets make the records outside CI that `doc/crossings.rst` keeps, fr
 
 ## CPU time
 
-Minutes of each bench from the run folders' times (each ngspice run is single-threaded), with six to eight runs at once on this 8-core machine: regulation and load_step from their Gear runs, the rest from the `signoff run` of commit 3ded8ac. The whole stimpump run comes to about 190 CPU-minutes, over the 150 that a 2-core CI run allows, so that stays open. `signoff run signoff/pump_stage.toml` takes under a minute.
+Minutes of each bench from the run folders' times (each ngspice run is single-threaded), with six to eight runs at once on this 8-core machine: regulation and load_step from their Gear runs, the rest from the `signoff run` of commit 3ded8ac. The whole stimpump run comes to about 190 CPU-minutes, and a clean clone's `.ci/run` of commit 14f56f3 took 205 CPU-minutes and 32 minutes, over the 150 CPU-minutes that a 2-core CI run allows, so that stays open. `signoff run signoff/pump_stage.toml` takes under a minute.
 
 | bench | runs | simulated us per run | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
