@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Device voltages of each stimpump block while VDDH falls to 0 V, with EN low and VOUT charged to 9.0 V."""
-import os
 import sys
 from pathlib import Path
 
@@ -65,16 +64,12 @@ def transient(folder, header, cells, texts, vdd, vddh, devices):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
+        folder, header, cells, vdd, vddh = stress.signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"power_down: error: the signoff environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        texts = stress.prepare(folder)
-        subcircuits = netlist.read_subcircuits([Path(cells).read_text(), *texts])
-        devices = netlist.flatten(subcircuits, [stress.TOP])
+        texts, _, devices = stress.whole_circuit(folder, cells)
         groups = grouped(devices)
         vectors = transient(folder, header, cells, texts, vdd, vddh, devices)
         time = vectors["time"]

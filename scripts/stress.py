@@ -125,20 +125,30 @@ def peaks(vectors):
     return found
 
 
+def signoff_environment():
+    """Run folder, header, cells netlist, VDD and VDDH of this run."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"]))
+
+
+def whole_circuit(folder, cells):
+    """Our subcircuits for the deck, all subcircuits, and every MOS under stimpump."""
+    texts = prepare(folder)
+    subcircuits = netlist.read_subcircuits([Path(cells).read_text(), *texts])
+    devices = netlist.flatten(subcircuits, [TOP])
+    if not devices:
+        raise StressError("no MOS found under stimpump")
+    return texts, subcircuits, devices
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
+        folder, header, cells, vdd, vddh = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"stress: error: the signoff environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        texts = prepare(folder)
-        subcircuits = netlist.read_subcircuits([Path(cells).read_text(), *texts])
-        devices = netlist.flatten(subcircuits, [TOP])
-        if not devices:
-            raise StressError("no MOS found under stimpump")
+        texts, subcircuits, devices = whole_circuit(folder, cells)
         vectors = transient(folder, header, cells, texts, vdd, vddh, devices)
         found = worst(devices, reader(vectors, len(vectors["time"])))
         figures = peaks(vectors)
