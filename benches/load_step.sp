@@ -16,9 +16,6 @@ iload vout 0 pwl(0 0 320n 0 330n 0.1m {tstep} 0.1m {tstep+10n} 1m {trelease} 1m 
 bsetting setting 0 v={vset}
 
 .save v(vout) v(setting)
-* Gear integration: with the trapezoidal rule the fast_hot 5.0 V runs stopped with "timestep too
-* small" at 73 ps in the sequencer's output bridge once the drawn stage was simulated.
-.options method=gear
 .tran 1n {tstop}
 .meas tran vbefore avg v(vout) from={tstep-0.2u} to={tstep}
 

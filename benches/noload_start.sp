@@ -24,7 +24,8 @@ bsetting setting 0 v={vset}
 
 .save v(vout) v(setting) v(xdut.clk) v(xdut.boost) v(xdut.stop) v(xdut.vctl)
 + v(xdut.cka2) v(xdut.ckb2) v(xdut.sega2) v(xdut.segb2) v(xdut.ga2) v(xdut.gb2) v(xdut.xstage3.pa) v(xdut.xstage3.pb)
-.tran 1n {tstop}
+* steps up to 10 ns while the VCO is stopped
+.tran 1n {tstop} 0 10n
 .meas tran vout_start find v(vout) at=1n
 .meas tran start_pct param='(vout_start-vset)/vset*100'
 

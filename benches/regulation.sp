@@ -3,8 +3,8 @@ stimpump regulation from its operating point
 .param rangebit={vset > 7 ? 1 : 0}
 * A loaded window spans several stage periods once the loop has settled. With no load
 * a packet comes every few microseconds, and the mean is taken over whole packet periods.
-* At 5.0 V the packets are larger and come about 5.5 us apart at fast_hot, so that window is longer.
-.param tfrom={iload > 0 ? 0.8u : 1.2u} tstop={iload > 0 ? 1.1u : (vset > 7 ? 7u : 13u)}
+* At 5.0 V the packets are larger and come about 6 us apart at fast_hot, so that window is longer.
+.param tfrom={iload > 0 ? 0.8u : 1.2u} tstop={iload > 0 ? 1.1u : (vset > 7 ? 7u : 20u)}
 .include ../spice/stimpump.spice
 .include ../spice/pump_stage.spice
 .include ../spice/sequencer_cosim.spice
@@ -20,10 +20,9 @@ bsetting setting 0 v={vset}
 bfrom from 0 v={tfrom}
 
 .save v(vout) v(setting) v(from) i(vsupply) i(vcore) v(xdut.cka0) v(xdut.cka1) v(xdut.cka2) v(xdut.vctl)
-* Gear integration: with the trapezoidal rule the fast_hot 5.0 V runs stopped with "timestep too
-* small" at 73 ps in the sequencer's output bridge once the drawn stage was simulated.
-.options method=gear
-.tran 1n {tstop}
+* With no load the VCO is stopped between packets, and the steps may grow to 10 ns there.
+.param tmax={iload > 0 ? 1n : 10n}
+.tran 1n {tstop} 0 {tmax}
 
 * ripple and efficiency, loaded
 .meas tran vmean avg v(vout) from={tfrom} to={tstop}

@@ -11,7 +11,8 @@ ven en_src 0 pwl(0 0 5n 0 5.2n {vdd} {tnoload} {vdd} {tnoload+0.2n} 0)
 vrangeset range_src 0 {vdd}
 valignset align_src 0 0
 .save v(vout) i(vsupply) i(vcore)
-.tran 1n {tstop}
+* the VCO is stopped between packets, and the steps may grow to 10 ns there
+.tran 1n {tstop} 0 10n
 
 * No load over the last 8 us enabled, bias included. A window of a few packet periods
 * that does not start at a trough carries up to one packet's charge too many or too few.

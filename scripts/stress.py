@@ -99,7 +99,7 @@ def transient(folder, header, cells, texts, vdd, vddh, devices):
             f"iload vout 0 {pwl(EVENTS['load'], 1e-3, edge_ns=10)}",
             ".ic v(vout)=0",
             ".save " + " ".join(f"v({node})" for node in nodes),
-            f".tran 0.1n {STOP_US}u"]
+            f".tran 1n {STOP_US}u"]
     return rawfile.read(ngspice.run_raw(folder, "stress", deck))
 
 
