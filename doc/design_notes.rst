@@ -389,8 +389,37 @@ Timestep too small with the drawn stage
    With the drawn stage's extraction, the fast_hot runs in the 5.0 V range
    stopped with "timestep too small" at 73 ps in the sequencer's output
    bridge, before EN rose. A shunt to ground on every node did not help. The
-   regulation and load-step decks now use Gear integration, and those runs
-   complete (4.96% for the 5.0 V step at fast_hot).
+   regulation and load-step decks then moved to Gear integration, and those
+   runs complete (4.96% for the 5.0 V step at fast_hot). Every run of the
+   configuration now uses it.
+
+trtol set to 1 by the sequencer
+   ngspice drops trtol to 1 in any circuit with XSPICE devices, so the
+   configuration's trtol of 10 never reached a whole-circuit run, and at 205
+   CPU-minutes the signoff run was over its 150. Setting ``xtrtol`` restores
+   it. At 7 the slow_cold peak ratio read 0.859, against 0.741 to 0.744 with
+   tight tolerances (reltol 1e-3, trtol 1, trapezoidal or Gear), so the
+   ripple and current peaks were being stepped over. At 3 it reads 0.7415 and
+   the start-up at tt matches the tight run within 0.1%.
+
+Idle steps of 1 ns
+   The no-load and supply runs spend most of their time with the VCO
+   stopped, where the default largest step of 1 ns set the cost (about 3
+   CPU-minutes per run). Steps of up to 10 ns there give the same means
+   within 0.02% in a quarter of the time, so the 5.0 V no-load window now
+   spans 20 us and counts whole packet periods at fast_hot too.
+
+Stress steps of 0.1 ns
+   The stress run limited its steps to 0.1 ns and took 13 CPU-minutes a
+   corner. At 1 ns the oxide and drain-source figures at tt were the same to
+   0.1 mV in under half the time, since the step control already resolves
+   every edge.
+
+Start-up runs past the start-up
+   The start-up bench ran to 1.9 us at every corner, although VOUT settles
+   at 0.79 us at tt. The deck now stops once VOUT has stayed within 2% for
+   300 ns, checked every 100 ns after its first entry, which saves about a
+   third of the bench and leaves the figures unchanged.
 
 Stop steering at a wake overshoot
    The stop side first steered the compensation node down to a target near

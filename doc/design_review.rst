@@ -176,7 +176,7 @@ README's results (commit 3ded8ac), with the drawn stage's extraction. Figures sa
      - A clean clone's CI took 87 minutes and 529 CPU-minutes with ten runs
        cut at their limit.
      - CI cannot land
-     - Each bench budgeted in simulated microseconds, strings in long sections, extracted fingers merged. A clean clone's CI took 205 CPU-minutes with no run cut, over 150, open.
+     - Each bench budgeted in simulated microseconds, strings in long sections, extracted fingers merged, trtol 3 for the XSPICE circuit, 10 ns steps while the VCO idles. The signoff run of commit 5146c80 took 141 CPU-minutes with no run cut.
      - the README's CPU table
    * - 21
      - Every transfer carries about C D whatever the load, so with the whole
