@@ -5,12 +5,12 @@ These are the runs that stimpump's signoff corners leave out: each block's
 shortest bench at the crossings of the specification's ranges, a power-down
 with a charged output, the no-load starts and a change of RANGE while
 enabled. Every figure comes from ``signoff sim benches/crossings.toml``.
-The window comparator, the power-down, the no-load starts at 9.0 V and the
-range change were run on the circuit of commit 3ded8ac, with the drawn
+The window comparator, the power-down and the range change were run on the
+circuit of commit 3ded8ac, and the no-load starts on commit 5146c80 (Gear
+integration, trtol 3, 10 ns steps while the VCO idles), with the drawn
 stage's extraction in every whole-circuit run. The setpoint, loop and pump
-chain at the crossings and the no-load starts at 5.0 V are from the
-schematics of commit 09d083f, before the divider, window comparator and VCO
-changes and before the stage was drawn. Each
+chain at the crossings are from the schematics of commit 09d083f, before the
+divider, window comparator and VCO changes and before the stage was drawn. Each
 section names its make target and bench. The runs used the commands of the targets, some with
 ``-j 1`` in place of ``-j 2`` so that no more than two ran at once. Bold
 figures miss a limit or a budget, and the section on misses gives their
@@ -189,17 +189,17 @@ held to the specification's 3%.
 =======  =====  =========  ===========  ===========================  ===========  ==========
 setting  start  mean (%)   period (us)  largest after the first (%)  highest (%)  lowest (%)
 =======  =====  =========  ===========  ===========================  ===========  ==========
-9.0 V    +3%    +2.17      1.52         3.20                         +3.45        -1.41
-9.0 V    -3%    +2.30      1.66         3.27                         +6.86        -3.73
+9.0 V    +3%    +2.17      1.53         3.21                         +3.46        -1.41
+9.0 V    -3%    +2.29      1.69         3.27                         +6.86        -3.72
+5.0 V    +3%    **+3.48**  4.11         6.44                         +6.44        +1.84
+5.0 V    -3%    **+3.18**  4.01         4.28                         +6.75        -3.00
 =======  =====  =========  ===========  ===========================  ===========  ==========
 
-The two 5.0 V starts stop on this circuit with "timestep too small" at about
-75 ps in the sequencer's output bridge. The signoff benches of the 5.0 V
-range met the same stop at fast_hot and now use Gear integration, but the
-no-load start deck still uses the trapezoidal rule. On commit 09d083f they
-gave a mean of **+3.29%** over the run's one whole period from 3% high, and
-from 3% low only the wake's burst, which reached **+15.44%**, fell inside the
-16 us, so the post step gave no mean and failed, as it must.
+At 5.0 V both starts settle to a no-load mean over 3%, as the regulation
+bench finds at fast_hot (+3.51%), because each packet is about 4.5% of
+VOUT. The trapezoidal rule had stopped these two runs with "timestep too
+small" in the sequencer's output bridge. On commit 09d083f, before the
+divider and window changes, the start from 3% low burst to +15.4%.
 
 At 9.0 V both starts settle to the no-load mean of about +2%. From 3% low the
 wake's boost burst takes VOUT to +6.9%, and the divider's current brings it
