@@ -8,7 +8,7 @@ BUILD := build/sequencer
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extracted layout_plot sim plots stage stage-next crossings power-down noload-starts range-toggle test pytest signoff deps clean
+.PHONY: all rtl layout extracted layout_plot sim plots stage stage-next crossings power-down noload-starts range-toggle logic datasheet-plots test pytest signoff deps clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ $(BUILD)/sequencer.vvp: $(BUILD)/sequencer_synth.v
 	(echo '`timescale 1ns/1ps'; cat $<) > $(BUILD)/sequencer_timed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s sequencer -o $@ \
 	  $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v $(BUILD)/sequencer_timed.v
+
+# sequencer testbench and reset test in Icarus, on the RTL and the netlist
+logic: rtl
+	$(PYTHON) scripts/logic.py
 
 # drawn pump stage and its picture
 layout: build/gds/pump_stage.gds
@@ -60,6 +64,10 @@ sim: rtl extracted deps
 # the committed plot, from the same run
 plots: sim
 	cp build/vout_tt.png doc/vout_tt.png
+
+# datasheet curves from the run folders of the last signoff run
+datasheet-plots: deps
+	$(VENV)/bin/python scripts/plot_datasheet.py build/signoff/stimpump/spec doc/datasheet
 
 # the pump chain alone at every corner, outside CI: current, peak ratio, packets, start-up stress
 stage: deps

@@ -1,0 +1,123 @@
+stimpump datasheet
+==================
+
+stimpump is an on-chip positive high-voltage supply for the electrode
+drivers of an implantable stimulator, a hard macro on SKY130. Three
+cross-coupled charge-pump stages lift a 3.0 to 3.6 V rail (VDDH) to a
+regulated 9.0 V or 5.0 V on VOUT, which holds 200 pF of MIM capacitance. A
+ring VCO sets the pump's clock under an error amplifier, a window comparator
+catches load steps and releases, and a sequencer staggers the three stages by
+one slot so that no two of them charge their capacitors at once. When EN is
+low the macro parks, the VCO stops and the divider opens, so VOUT keeps its
+charge between stimulation bursts.
+
+Ports
+-----
+
+=======  =============  ==================================================================
+pin      kind           function
+=======  =============  ==================================================================
+VOUT     output         9.0 V (RANGE = 1) or 5.0 V (RANGE = 0), 0 to 1 mA
+VDDH     supply         3.0 to 3.6 V, pump and clock drivers
+VDD      supply         1.8 V, amplifier, comparators, VCO, sequencer
+VSS      ground         substrate
+EN       VDD logic      1 runs the macro, 0 parks it
+RANGE    VDD logic      output setting, taken while EN = 0, so a change takes effect at the
+                        next wake
+ALIGN    VDD logic      test input, 1 puts the three stages on the same slots, taken while
+                        EN = 0
+VREF     analog input   1.200 V from the SoC reference
+IBIAS    analog input   5 uA into the macro while EN = 1
+=======  =============  ==================================================================
+
+Operating conditions
+--------------------
+
+==========================  ===================  ==============================
+quantity                    range                corner that covers each end
+==========================  ===================  ==============================
+VDDH                        3.0 to 3.6 V         slow_cold, fast_hot
+VDD                         1.71 to 1.89 V       slow_cold, fast_hot
+temperature                 -20 to 85 C          slow_cold, fast_hot
+load on VOUT                0 to 1 mA
+==========================  ===================  ==============================
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one ``signoff run signoff/stimpump.toml`` of
+commit 5146c80 at the three corners tt (27 C, VDDH 3.3 V), slow_cold (ss,
+-20 C, 3.0 V) and fast_hot (ff, 85 C, 3.6 V). The pump stages are simulated
+from the drawn stage's extraction and the other blocks from their
+schematics. Minimum and maximum are over the corners and typical is tt. A
+figure in bold is outside the specification's limit and is listed in
+``signoff/pending`` with its reason.
+
+================================  ================  ===========  ===========  ===========  ==========
+parameter                         condition         min          typ          max          limit
+================================  ================  ===========  ===========  ===========  ==========
+VOUT error, 9.0 V                 1 mA              -1.86%       -0.45%       +1.87%       within 3%
+VOUT error, 9.0 V                 no load           +1.44%       +2.37%       +2.57%       within 3%
+VOUT error, 5.0 V                 1 mA              +0.64%       +1.44%       +2.81%       within 3%
+VOUT error, 5.0 V                 no load           +2.58%       +2.58%       **+3.77%**   within 3%
+setpoint error, 30 samples        tt, both ranges   -1.60%                    +1.65%       within 3%
+efficiency                        9.0 V, 1 mA       40.4%        44.7%        44.7%        40% min
+ripple, peak to peak              9.0 V, 1 mA       100 mV       100 mV       192 mV       250 mV max
+start-up to within 2%             9.0 V, 1 mA       0.79 us      0.79 us      1.88 us      2 us max
+peak VDDH current ratio           9.0 V, 1 mA       0.555        0.583        **0.741**    0.70 max
+step excursion, 0.1 to 1 mA       9.0 V             2.96%        2.96%        3.80%        5% max
+step settling to 3%               9.0 V             0            0            0.57 us      1.5 us max
+step excursion, 0.1 to 1 mA       5.0 V             4.94%        8.38%        **8.38%**    5% max
+release excursion, 1 to 0.1 mA    9.0 V             0.96%        0.96%        2.88%        5% max
+release excursion, 1 to 0.1 mA    5.0 V             3.51%        4.26%        4.84%        5% max
+supply current, EN = 0            tt                             0.60 uA                   1 uA max
+supply current, no load           tt, 9.0 V                      91.9 uA                   150 uA max
+largest gate oxide voltage        VDDH 3.6 V        5.15 V       5.21 V       5.38 V       5.5 V max
+largest drain-source voltage      VDDH 3.6 V        5.23 V       5.45 V       5.65 V       10.5 V max
+loop phase margin                 0.1 and 1 mA      50.8 deg     59.2 deg     59.2 deg     45 deg min
+================================  ================  ===========  ===========  ===========  ==========
+
+The peak VDDH current ratio is the largest 2 ns average of the VDDH current
+with the stages staggered over the same with ALIGN = 1. After a release at
+5.0 V the output settles back into 3% in 0.57 us at slow_cold, and at tt and
+fast_hot it is still outside when the run ends. At 5.0 V and light load each
+charge packet is 3 to 4.5% of VOUT, which sets the 5.0 V misses above.
+
+The stage drawn in ``scripts/draw_pump_stage.py`` delivers 1.571 mA at tt,
+1.326 mA at slow_cold and 1.738 mA at fast_hot into an output held 4.0 V
+above its input at 30 MHz, and its branches match within 0.21% in every
+extracted capacitance (``signoff run signoff/pump_stage.toml``).
+
+Range change
+------------
+
+RANGE is taken while EN = 0, and the divider follows the latched value, so
+a change takes effect at the next wake. A change from 5.0 to 9.0 V is done in
+0.52 us at no load and 0.72 us at 1 mA. A change down to 5.0 V relies on the
+load and the divider to discharge the output: 0.80 us from the wake to 3%
+at 1 mA, and 124.5 us at no load, where a packet then takes VOUT to +5.2%
+(``make range-toggle`` at tt, commit 3ded8ac, ``doc/crossings.rst``).
+
+Curves
+------
+
+Start-up from EN with a discharged output into 9 kohm (1 mA at 9.0 V). The
+first 0.3 to 0.45 us are the wake delay, while the divider closes. At
+fast_hot VOUT rides at the stop threshold, just above 2%, until 1.88 us.
+
+.. image:: datasheet/startup.png
+
+VDDH current at tt, 100 ns of the staggered window and of the aligned
+window of the peak bench.
+
+.. image:: datasheet/peak_current.png
+
+The drawn pump stage (``make layout_plot``).
+
+.. image:: pump_stage_layout.png
+
+Both datasheet curves are drawn by ``scripts/plot_datasheet.py`` (``make
+datasheet-plots``) from the run folders of the signoff run named above.
+VOUT against load, efficiency and ripple against load and the burst-mode
+duty cycle come from the real-number model, which is not built yet, and are
+listed in ``signoff/pending``.

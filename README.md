@@ -42,11 +42,14 @@ Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each
 | divider, range switch, disconnect | `spice/divider.spice` |
 | sequencer | `rtl/sequencer.sv`, synthesised by `scripts/synth_sequencer.tcl` |
 | sequencer in ngspice (d_cosim with Icarus) | `spice/sequencer_cosim.spice` |
+| sequencer testbench and reset test in Icarus, on the RTL and the netlist | `benches/sequencer_tb.sv`, `benches/sequencer_reset_tb.sv`, run by `scripts/logic.py` (`make logic`) |
 | top level | `spice/stimpump.spice` |
 
 The pump stage is drawn. Its layout has the 48 MIM units of one size in a common-centroid checkerboard of the two branches, the six drivers beside the array with bottom-plate wires of equal length, and the switches above, each region in its own well and guard ring. Every whole-circuit bench simulates the three stages from the stage's extracted netlist (capacitance only), and the other blocks from their schematics with junction areas and estimated wire loads. `signoff/pump_stage.toml` holds the drawn stage to DRC, LVS and its two rows.
 
 ![pump_stage layout](doc/pump_stage_layout.png)
+
+The datasheet, with the electrical characteristics over the corners and the main curves, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -79,7 +82,8 @@ The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 5146
 | window boost and stop delay (own rows) | at most 10 ns | 8.74, 8.34 ns | 8.68, 8.18 ns | 9.00, 8.62 ns | met |
 | window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.71 to -1.28%, stop 1.66 to 2.29% | | | met |
 | window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.124%, stop 0.154% | | | met |
-| model, logic, flow rows | | not built yet | | | open |
+| logic_errors, logic_x_after_reset (RTL and netlist, `make logic`) | 0, 0 | 0, 0 | | | met |
+| model and flow rows | | not built yet | | | open |
 
 Two figures depend on the step control more than the rest. With tight tolerances (reltol 1e-3, trtol 1, either integration) the slow_cold stress run gives 5.27 to 5.28 V of oxide, so the 5.38 V above errs high. Efficiency at fast_hot read 41.4% in a run whose only difference was the form of the `.tran` line, because its 0.3 us window holds few packets.
 
@@ -108,6 +112,7 @@ On a fresh machine with the kits and tools installed:
 make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
 make plots   # the same run, copied to doc/vout_tt.png
 make stage   # the pump chain alone at every corner, outside CI
+make logic   # sequencer testbench and reset test in Icarus, errors and unknown outputs
 make layout  # build/gds/pump_stage.gds; make extracted adds its merged extraction
 make stage-next  # the next stage of the drawn-stage bench, again after each edit of spice/pump_stage.spice
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
@@ -149,6 +154,7 @@ On a fresh machine with the kits and tools installed:
 make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
 make plots   # the same run, copied to doc/vout_tt.png
 make stage   # the pump chain alone at every corner, outside CI
+make logic   # sequencer testbench and reset test in Icarus, errors and unknown outputs
 make layout  # build/gds/pump_stage.gds; make extracted adds its merged extraction
 make stage-next  # the next stage of the drawn-stage bench, again after each edit of spice/pump_stage.spice
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
