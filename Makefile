@@ -8,7 +8,7 @@ BUILD := build/sequencer
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extracted layout_plot sim plots stage stage-next crossings power-down noload-starts range-toggle logic datasheet-plots test pytest signoff deps clean
+.PHONY: all rtl flow layout extracted layout_plot sim plots stage stage-next model model-records crossings power-down noload-starts range-toggle logic datasheet-plots test pytest signoff deps clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ $(BUILD)/sequencer.vvp: $(BUILD)/sequencer_synth.v
 # sequencer testbench and reset test in Icarus, on the RTL and the netlist
 logic: rtl
 	$(PYTHON) scripts/logic.py
+
+# sequencer through the stock ORFS flow, into build/flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 # drawn pump stage and its picture
 layout: build/gds/pump_stage.gds
@@ -64,6 +68,18 @@ sim: rtl extracted deps
 # the committed plot, from the same run
 plots: sim
 	cp build/vout_tt.png doc/vout_tt.png
+
+# real-number model against the transistors' start-up at tt
+MODEL_RUN := build/signoff/stimpump.sim.model
+MODEL_TT := $(MODEL_RUN)/spec/model/tt
+
+model: rtl extracted
+	signoff sim signoff/stimpump.toml model --corner tt --out $(MODEL_RUN)
+
+# the model alone against load in both ranges, with the parameters of that tt run (VDDH 3.3 V)
+model-records:
+	test -f $(MODEL_TT)/stimpump_parameters.svh || $(MAKE) model
+	$(PYTHON) scripts/model_records.py $(MODEL_TT) --vddh 3.3 --work build/model_records --out doc/model_records.csv
 
 # datasheet curves from the run folders of the last signoff run
 datasheet-plots: deps

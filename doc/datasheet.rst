@@ -116,8 +116,18 @@ The drawn pump stage (``make layout_plot``).
 
 .. image:: pump_stage_layout.png
 
-Both datasheet curves are drawn by ``scripts/plot_datasheet.py`` (``make
-datasheet-plots``) from the run folders of the signoff run named above.
-VOUT against load, efficiency and ripple against load and the burst-mode
-duty cycle come from the real-number model, which is not built yet, and are
-listed in ``signoff/pending``.
+VOUT error, ripple and the share of time the VCO runs (the burst-mode duty
+cycle) against load, from the real-number model at tt with the parameters of
+its model bench run (``make model-records``, ``doc/model_records.csv``). Each
+run starts from a discharged output and averages from 8 to 24 us, so the
+means are not the regulation bench's figures, and these curves have not been
+compared with transistor runs. The model's start-up agrees with the
+transistors within 3.9% at tt and 7.1% at slow_cold, and misses at fast_hot
+(0.60 against 1.88 us), which ``signoff/pending`` lists.
+
+.. image:: datasheet/model_load.png
+
+The curves are drawn by ``scripts/plot_datasheet.py`` (``make
+datasheet-plots``) from the run folders of the signoff run named above and
+from the model's records. Efficiency against load is not plotted yet, since
+the model does not give the supply current.

@@ -484,3 +484,31 @@ Time reversal between ngspice and Icarus
    VPI" dozens of times in the first microsecond, which voids the run. The
    input bridge now switches 1 ps after its crossing, and a 3 us run at tt is
    free of the message.
+
+Sequencer timing
+----------------
+
+Outputs late at the slow Liberty
+   Each output must settle within half a slot (1.04 ns at the 480 MHz top
+   rate), leaving the rest to the level shifters and drivers of the pump. At
+   the slow Liberty (ss, 100 C, 1.60 V) the first mapping used set flops for
+   the clocks parked high, whose rising output takes 1.2 to 1.5 ns there
+   (setup slack -0.41 and then -0.66 ns). Larger reset flops were slower
+   still (dfrtp_4, -0.33 ns). Reset flops with an inverter left -0.094 ns,
+   of which 0.19 ns was the port buffer that the flow inserts. The outputs
+   drive one inverter each beside the block, so the flow now leaves the ports
+   unbuffered (``DONT_BUFFER_PORTS``) and the slack is +0.020 ns.
+
+Model
+-----
+
+Start-up at fast_hot
+   The model's start-up agrees with the transistors within 3.9% at tt and
+   7.1% at slow_cold but reads 0.60 us against 1.88 us at fast_hot. There
+   the transistors' VOUT reaches the top of the 2% band within 20 ns of
+   boost's release and its ripple peaks stay above 9.18 V until the run
+   ends, while the model's VOUT stops about 0.09 V lower after the release
+   and climbs to the same level only over the loop's 0.3 us. A pump pipeline
+   of half a stage period, the divider's dynamic ratio and the comparator's
+   release were each tried in the model and ruled out. The missing charge,
+   about one packet, is not found yet, and the row stays open.

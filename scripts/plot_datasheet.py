@@ -53,15 +53,38 @@ def peak(runs, target, switch, stop, window):
     figure.savefig(target, dpi=100)
 
 
+def records(source, target):
+    """VOUT error, ripple and the VCO's share of time against load, from the model's records."""
+    if not source.is_file():
+        sys.exit(f"plot_datasheet: {source} is missing; make model-records writes it")
+    # the first line names the generator
+    table = np.genfromtxt(source, delimiter=",", names=True, skip_header=1)
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3))
+    for setting in (9, 5):
+        rows = table[table["range_v"] == setting]
+        for axis, column in zip(axes, ("vout_error_pct", "ripple_mv", "duty_pct")):
+            axis.plot(rows["load_ma"], rows[column], marker="o", markersize=3, label=f"{setting:.1f} V")
+    for axis, label in zip(axes, ("VOUT error (%)", "ripple (mV)", "VCO running (%)")):
+        axis.set_xlabel("load (mA)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=8)
+    figure.suptitle("real-number model at tt, VDDH 3.3 V", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
     parser.add_argument("folder", type=Path, help="where the PNGs go")
+    parser.add_argument("--records", type=Path, default=Path("doc/model_records.csv"), help="the model's records against load")
     args = parser.parse_args()
     args.folder.mkdir(parents=True, exist_ok=True)
     startup(args.runs, args.folder / "startup.png")
     # the windows of benches/peak.sp, 100 ns of each shown
     peak(args.runs, args.folder / "peak_current.png", switch=0.7e-6, stop=1.45e-6, window=0.1e-6)
+    records(args.records, args.folder / "model_load.png")
 
 
 if __name__ == "__main__":

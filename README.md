@@ -42,6 +42,8 @@ Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each
 | divider, range switch, disconnect | `spice/divider.spice` |
 | sequencer | `rtl/sequencer.sv`, synthesised by `scripts/synth_sequencer.tcl` |
 | sequencer in ngspice (d_cosim with Icarus) | `spice/sequencer_cosim.spice` |
+| real-number model for Icarus, and its testbench | `model/stimpump.sv`, `model/stimpump_tb.sv` |
+| sequencer through the stock OpenROAD flow, timed at each Liberty corner | `flow/sequencer/`, run by `scripts/flow.py` (`make flow`) |
 | sequencer testbench and reset test in Icarus, on the RTL and the netlist | `benches/sequencer_tb.sv`, `benches/sequencer_reset_tb.sv`, run by `scripts/logic.py` (`make logic`) |
 | top level | `spice/stimpump.spice` |
 
@@ -50,6 +52,29 @@ The pump stage is drawn. Its layout has the 48 MIM units of one size in a common
 ![pump_stage layout](doc/pump_stage_layout.png)
 
 The datasheet, with the electrical characteristics over the corners and the main curves, is `doc/datasheet.rst`.
+
+## Model
+
+`model/stimpump.sv` is a real-number model of the macro for Icarus (`iverilog -g2012`). EN, RANGE (`range_select`) and ALIGN are logic inputs, VDDH and the load current are real inputs, and VOUT is a real output. The analog nodes advance by a fixed step of 50 ps, a tenth of the shortest slot, and every corner figure comes from `stimpump_parameters.svh`, which the model bench writes from block simulations at the corner.
+
+The pump is the three-stage chain's charge per slot q(f, VOUT). It is linear in the slot rate above half the top rate and flat below, and its VOUT dependence comes from chain runs at the top rate with VOUT held at 2, 5, 8 and 9.3 V. A higher VDDH shifts it by four times the change. The charge reaches the output as packets at the output stage's slots, a main packet (10/22 of a branch's charge) and a segment packet three slots later (12/22), each decaying with the transfer time constant, so the model's sawtooth follows the transistors'. While the chain runs, it stores 1.5 times a stage's flying capacitance per volt of VOUT rise, because stage k's top plates sit on average (2k - 1)/6 of the way to VOUT. While the chain is parked, a DC current from VDDH flows through it into VOUT (at tt about 9 mA at 0 V, 0.1 mA at 1.3 V and nothing from 2 V), which is what charges the output to about 1.2 V before the wake.
+
+The VCO law is log-linear between simulated points in 50 mV steps over the working range, clamped at the top. In the 9.0 V range boost takes the VCO to its boost top rate, and after boost falls the rate decays from the top with the time constant of the boost gate's RC. Stop halts it. The error amplifier is its output current against the tap with the output held, shifted by the tap at which its DC sweep holds the present output, so its finite gain, offset and output current limit come from the two sweeps. It drives the control node, which connects through the compensation resistor of the latched range to the 40 pF capacitor. While boost is tripped, the steering current measured in a block run with boost asserted charges that capacitor (about 225 uA, 5.6 V/us at tt). The window comparator takes its thresholds and delays from `benches/window.sp`'s circuit, with a longer release of boost (11.9 ns against 9.0 ns at fast_hot) measured with the tap rising from far below, as at the end of a start-up. The wake delay, the divider ratio and string current, the compensation parts and the output capacitance (the 200 pF MIM, the extracted stage's output capacitance and the wire) come from block runs and the cells netlist at the corner. RANGE and ALIGN are taken only while EN = 0.
+
+| model parameter | block simulation |
+|---|---|
+| VCO law and top | `vco_rate` of `scripts/loop.py`, control from 1.3 V down until the rate is below 30 MHz |
+| boost top rate, its decay, wake delay, steering current | error amplifier and VCO with boost asserted 10 ns after EN and released at 0.6 us |
+| charge per slot, transfer time constant | `pump_current` of `scripts/loop.py`: the chain at the boost top rate at four held VOUT, and at half that rate at 9.0 V |
+| current through the parked chain | the chain with its clocks parked, VOUT swept at DC |
+| thresholds, delays, regulation point | `benches/window.sp` and a tap rising at 1.5 mV/ns from 0.3 V |
+| amplifier | DC sweeps of the tap, one of the output and one of the output current with the output held at VDD/2 |
+| divider | operating point in each range |
+| compensation resistors and capacitor, output MIM, flying capacitors | the cells netlist's devices simulated on their own |
+
+The model leaves out the filling of the stages' internal nodes in the first periods after the wake, the sequencer's park release (stage 3's first packet comes at its own slot 1), the ring's halt position, the divider's closing delay and its ratio error while VOUT moves, the supply's inductance and resistance, and the VDDH ripple.
+
+`scripts/model.py` is the model bench. At each corner it runs those block simulations, writes the parameters into its run folder, runs the model through the start-up of `benches/startup.sp` (EN with a discharged output, 9.0 V range, 9 kohm) and the whole circuit through the same deck, built as `scripts/stress.py` builds its own, and measures both with `scripts/measure.py`'s definition (the time after the EN edge from which VOUT stays within 2% of 9.0 V). The model's record is cut where the deck's stop rule would end the run.
 
 ## Results
 
@@ -83,7 +108,10 @@ The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 5146
 | window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.71 to -1.28%, stop 1.66 to 2.29% | | | met |
 | window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.124%, stop 0.154% | | | met |
 | logic_errors, logic_x_after_reset (RTL and netlist, `make logic`) | 0, 0 | 0, 0 | | | met |
-| model and flow rows | | not built yet | | | open |
+| flow_setup_slack (slow Liberty at 2.083 ns, fast at 1.31 ns, 5% derate) | at least 0 | slow +0.020 ns, fast +0.324 ns | | | met |
+| flow_hold_slack | at least 0 | slow +0.723 ns, fast +0.225 ns | | | met |
+| flow_violations (routing, antenna, KLayout DRC) | 0 | 0 | | | met |
+| model_startup_agreement (model against transistors) | at most 10% | 3.9% (0.82, 0.79 us) | 7.1% (1.36, 1.27 us) | 68.3% (0.60, 1.88 us) | not met |
 
 Two figures depend on the step control more than the rest. With tight tolerances (reltol 1e-3, trtol 1, either integration) the slow_cold stress run gives 5.27 to 5.28 V of oxide, so the 5.38 V above errs high. Efficiency at fast_hot read 41.4% in a run whose only difference was the form of the `.tran` line, because its 0.3 us window holds few packets.
 
@@ -95,6 +123,8 @@ The drawn stage on its own, from `signoff run signoff/pump_stage.toml` of the sa
 | stage_branch_match, extracted | at most 1% | 0.21% | 0.21% | 0.21% |
 | DRC (KLayout and Magic), LVS | clean, match | passed | | |
 | area | | 119,518 um2 (567.6 x 210.6 um) | | |
+
+The model row is from `signoff sim signoff/stimpump.toml model` at each corner on this design, after the run above, so its transistor start-ups (0.791, 1.273 and 1.881 us) differ slightly from the startup row's. At fast_hot the transistors' VOUT rises to the top of the 2% band within 20 ns of boost's release and its ripple peaks (9.19 to 9.22 V) stay above 9.18 V until the 1.9 us run ends, so both start-up figures there are set by the end of the run. The model's VOUT stops about 0.09 V lower after boost's release and reaches the same regulated level (mean 9.14 V, peaks 9.18 V) only over the loop's 0.3 us, so it stays within 2% from 0.6 us. Its boost release delay (11.9 ns) and the VCO's fall from its top (12.8 ns) come from block runs and agree with a transistor start-up at fast_hot that saved those nodes, run once outside the benches. The missing charge, about 16 pC or one packet, is not yet accounted for.
 
 The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below.
 
@@ -113,12 +143,15 @@ make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
 make plots   # the same run, copied to doc/vout_tt.png
 make stage   # the pump chain alone at every corner, outside CI
 make logic   # sequencer testbench and reset test in Icarus, errors and unknown outputs
+make flow    # the sequencer through the stock OpenROAD flow into build/flow, slack at each Liberty corner
 make layout  # build/gds/pump_stage.gds; make extracted adds its merged extraction
 make stage-next  # the next stage of the drawn-stage bench, again after each edit of spice/pump_stage.spice
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
 Four more targets make the records outside CI that `doc/crossings.rst` keeps, from `benches/crossings.toml`: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make power-down` (VDDH removed with VOUT charged), `make noload-starts` and `make range-toggle`.
+
+`make model` runs the model bench at tt, and `make model-records` then runs the model alone against load in both ranges with that run's parameters: VOUT's mean and ripple and the share of time the VCO runs, from 8 to 24 us after EN, into `doc/model_records.csv`. The committed file is from the tt run of the model bench reported above. Each run starts from a discharged output, not from the regulation bench's initial condition, so its means are not that bench's figures.
 
 `bash .ci/run` installs the system packages it needs and calls `make test`. pytest and matplotlib come from PyPI into `build/venv`.
 
@@ -142,43 +175,3 @@ CPU minutes of each bench in the `signoff run` of commit 5146c80, from its run f
 
 A loaded whole-circuit run costs about 4 CPU-minutes per simulated microsecond. Most of what brought the run from 273 CPU-minutes (its first full run) to 141 is in `doc/design_notes.rst` under whole-circuit benches: poly strings in long sections, the extracted stage's fingers merged, trtol 3 where ngspice had set 1 for the XSPICE devices, 10 ns steps while the VCO idles, and start-up runs that end once VOUT has settled.
 
-## Sign-off
-
-The project's sign-off is `signoff`, a tool installed on the machine (`signoff help`), not part of this repository. `signoff run signoff/stimpump.toml` runs every bench at every corner of its rows and holds each figure to the specification's limits, which are locked in `signoff/stimpump.limits.toml`. `signoff run signoff/pump_stage.toml` checks the drawn stage (DRC, LVS, extraction and its two rows against `signoff/pump_stage.limits.toml`), and `make test` runs both. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason; that is the state of this design today.
-
-## Use
-
-On a fresh machine with the kits and tools installed:
-
-```
-make sim     # whole circuit at tt, 9.0 V and 1 mA, and build/vout_tt.png
-make plots   # the same run, copied to doc/vout_tt.png
-make stage   # the pump chain alone at every corner, outside CI
-make logic   # sequencer testbench and reset test in Icarus, errors and unknown outputs
-make layout  # build/gds/pump_stage.gds; make extracted adds its merged extraction
-make stage-next  # the next stage of the drawn-stage bench, again after each edit of spice/pump_stage.spice
-make test    # unit tests of the measurement scripts, then signoff run on each configuration
-```
-
-Four more targets make the records outside CI that `doc/crossings.rst` keeps, from `benches/crossings.toml`: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make power-down` (VDDH removed with VOUT charged), `make noload-starts` and `make range-toggle`.
-
-`bash .ci/run` installs the system packages it needs and calls `make test`. pytest and matplotlib come from PyPI into `build/venv`.
-
-## CPU time
-
-Minutes of each bench from the run folders' times (each ngspice run is single-threaded), with six to eight runs at once on this 8-core machine: regulation and load_step from their Gear runs, the rest from the `signoff run` of commit 3ded8ac. The whole stimpump run comes to about 190 CPU-minutes, and a clean clone's `.ci/run` of commit 14f56f3 took 205 CPU-minutes and 32 minutes, over the 150 CPU-minutes that a 2-core CI run allows, so that stays open. `signoff run signoff/pump_stage.toml` takes under a minute.
-
-| bench | runs | simulated us per run | CPU minutes | longest run, minutes |
-|---|---|---|---|---|
-| regulation | 12 | 1.1 loaded, 7 at no load (13 at 5.0 V) | 54 | 7 |
-| stress | 3 | 3.6 | 38 | 13 |
-| startup | 3 | 1.9 | 32 | 11 |
-| load_step | 6 | 2.0 | 29 | 6 |
-| loop (block runs) | 3 | | 18 | 6 |
-| peak | 3 | 1.45 | 11 | 4 |
-| supply | 1 | 12 | 4 | 4 |
-| window (block runs) | 33 | 2.5 | 3 | 0.1 |
-| setpoint (block runs) | 60 | 2 | 1 | 0.05 |
-| planted fault (regulation at tt) | 1 | 1.1 | 4 | 4 |
-
-Two changes cut the cost since the first full run of this design (273 CPU-minutes): the poly strings of the divider and the window comparator are a few long sections in place of 116 units, and the extracted stage's fingers are merged, which keeps the drawn stage at 1.3 times the schematic's cost in place of 3.6.
