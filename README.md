@@ -172,6 +172,9 @@ CPU minutes of each bench in the `signoff run` of commit 5146c80, from its run f
 | planted fault (regulation at tt) | 1 | 1.1 | 2.3 | 2.3 |
 | setpoint (block runs) | 60 | 2 | 1.6 | 0.03 |
 | supply | 1 | 12 | 1.3 | 1.3 |
+| model (block runs, Icarus and the transistor start-up; clean-clone CI of 3e01520) | 3 | 1.2 to 1.9 | 33.1 | 11 |
+| flow (ORFS, two threads; same CI) | 1 | | 2.7 wall | 2.7 |
+| logic (Icarus; same CI) | 1 | | 0.02 | 0.02 |
 
-A loaded whole-circuit run costs about 4 CPU-minutes per simulated microsecond. Most of what brought the run from 273 CPU-minutes (its first full run) to 141 is in `doc/design_notes.rst` under whole-circuit benches: poly strings in long sections, the extracted stage's fingers merged, trtol 3 where ngspice had set 1 for the XSPICE devices, 10 ns steps while the VCO idles, and start-up runs that end once VOUT has settled.
+With the model, flow and logic benches the run is over budget: the clean-clone `.ci/run` of commit 3e01520 took 193 CPU-minutes and 32 minutes in all (both signoff runs, synthesis and tests, exit 0), against 133 CPU-minutes for commit f01defe before those benches, so ci_two_cores is listed in `signoff/pending`. A loaded whole-circuit run costs about 4 CPU-minutes per simulated microsecond. Most of what brought the run from 273 CPU-minutes (its first full run) to 141 is in `doc/design_notes.rst` under whole-circuit benches: poly strings in long sections, the extracted stage's fingers merged, trtol 3 where ngspice had set 1 for the XSPICE devices, 10 ns steps while the VCO idles, and start-up runs that end once VOUT has settled.
 
