@@ -374,7 +374,7 @@ def startup_time(time, vout):
 def transistor_startup(env):
     """The whole circuit from benches/startup.sp, its own includes replaced by the cells and our subcircuits."""
     folder = env["folder"]
-    texts, _, _ = stress.whole_circuit(folder, env["cells"])
+    texts = stress.prepare(folder)
     body = [line for line in (ROOT / "benches/startup.sp").read_text().split("\n")[1:] if not line.lower().startswith(".include")]
     deck = ["* model bench: transistor start-up", f".include {env['header']}", f".include {env['cells']}", *texts,
             (ROOT / "benches/harness.spice").read_text(), f".param vdd={env['vdd']} vddh={env['vddh']}", *body]
