@@ -14,7 +14,7 @@ vrangeset rangeq 0 {rangebit*vdd}
 
 xdivider vout tap rangeq en vddh vdd 0 divider
 xwindow vref vreg tap boost stop wake en ibias vdd 0 window_comp
-xamp vreg tap vctl boost rangeq ibias en vdd 0 error_amp
+xamp vreg tap vctl boost stop rangeq ibias en vdd 0 error_amp
 cboost boost 0 60f
 cstop stop 0 60f
 

@@ -202,6 +202,51 @@ Steering by comparator
    replica and reference currents, slews at 4 to 8 V/us and settles onto its
    target.
 
+Start-up landing at the corners
+   Boost steers the compensation node onto a fixed replica current, which
+   lands 19 mV above the 1 mA control at tt, 15 mV above at fast_hot and
+   14 mV below at slow_cold, because the stage's charge per period and the
+   ring's rate per unit of current move apart over the corners. The 40 pF
+   integrator then moved the node about 1 mV/us, so after a start-up at
+   fast_hot VOUT sat at +1.6% with ripple peaks above 9.18 V until past
+   2.6 us (start-up bench lengthened to 2.6 us). Doubling the 9.0 V resistor
+   brought every start-up inside 2% but left 45.5 degrees at slow_cold,
+   0.1 mA. An integrator whose tail is a replica of the VCO's control device
+   now adds a current that follows the stage clock, and the 9.0 V resistor is
+   1.5 times longer. Its first version switched its tail with boost, and the
+   pair's sources jumping at boost's release pulled the VCO control 100 mV
+   down through the gates, so boost tripped six more times at slow_cold
+   (1.97 us). With its outputs switched instead and the original resistor,
+   the tt peaks came within 0.3 mV of 9.18 V. The final circuit senses the
+   9.0 V section of the resistor, so its gates load the VCO control less,
+   and sets the steering target at 0.93 IBIAS.
+
+Integrator gain at the ends of the range
+   The integrator's first version held 40 dB only from 0.87 to 1.11 V of
+   output at fast_hot. The boost steering's output switch (l = 0.15) leaked
+   100 nA into the node at 85 C, and above 1 V the pair ran out of headroom
+   under its l = 4 loads at slow_cold. The switch is now l = 0.5 and the loads
+   are 16/2.
+
+Release after a start-up
+   After a start-up into 1 mA at fast_hot and a release to 0.1 mA, the node
+   had to fall about 150 mV, which the amplifier's 0.5 uA does in 100 us, so
+   VOUT rode the stop threshold with peaks of 3.6%. Stop now sinks four
+   times the VCO's control current from the node in the 9.0 V range, so each
+   excursion above the threshold takes the node down in proportion to its
+   length, and the sink fades as the rate falls. The same sink at 5.0 V
+   took the node to 0.67 V during the light-load part, and the 1 mA step
+   that followed reached 5.9% at fast_hot. There the sink is one copy of the
+   control current: the 5.0 V release at fast_hot went from 5.07% to 4.99%
+   and its step from 4.98% to 4.17%.
+
+Boost steering after a release
+   Once stop had taken the node down after a release, the 1 mA step that
+   followed found it at 0.70 V, and boost pulses of 25 ns moved it 1 mV
+   each, because the steering mirror started from VDD and took about 50 ns to
+   conduct. The mirror is now biased while EN is high and only its output is
+   switched.
+
 Compensation resistor lengths
    The first lengths assumed a lower sheet resistance. res_xhigh_po at
    w = 0.35 um is about 7.3 kohm per um, so the resistors came out at 285 and
@@ -342,6 +387,19 @@ One wide clamp device
    A single W = 8 um clamp ran 7% above twice the W = 4 um bias diode, from
    narrow-width effects. Two W = 4 um copies match it.
 
+Ring stuck at its wake
+   In two whole-circuit runs at fast_hot the pump never started: with every
+   ring node near 0.92 V the ring sat at its metastable point. When ready
+   rose, the first stage's NMOS stack below it, parked at 0 V, shared charge
+   with n1 before the ring had current and left n1 near mid-supply. The
+   stack is now held at VDD while parked.
+
+Top rate after boost's release
+   The boost gate's RC also slowed its fall, so the ring ran near its top
+   for about 12 ns after boost fell, each nanosecond adding about 0.1% to
+   VOUT at the end of a start-up. The gate is now discharged at once when
+   boost falls.
+
 Loop bench
 ----------
 
@@ -421,14 +479,29 @@ Start-up runs past the start-up
    300 ns, checked every 100 ns after its first entry, which saves about a
    third of the bench and leaves the figures unchanged.
 
+Start-up figure from the record's last nanoseconds
+   With that stop rule the fast_hot record ended at 1.9 us with VOUT inside
+   2% for only its last 20 ns, and the measure took the last exit, 1.88 us,
+   as the start-up time. The last exit moved with the end of the record
+   (2.58 us for a record to 2.6 us). The deck now runs to at least 2.3 us and
+   on until VOUT has held the band for 300 ns, and the measure gives no
+   figure for a record that has not held it for 300 ns before its end.
+
+Release and step from initial conditions
+   The load-step bench started its compensation node at tt's 0.1 mA value at
+   every corner, so its release at fast_hot followed a state that no use of
+   the macro leaves. It now starts up into 1 mA from a discharged output,
+   releases to 0.1 mA at 2.3 us and steps back to 1 mA at 3.8 us.
+
 Stop steering at a wake overshoot
    The stop side first steered the compensation node down to a target near
    half the 0.1 mA rate. At 1 mA the overshoot after each wake tripped it, the
    node fell to 0.74 V against the 0.91 V operating point, and boost pulses of
    20 ns could not bring it back, so the regulation window at tt was a
    boost-stop relaxation with 330 mV of ripple. With the stop side halting the
-   VCO only, the same run regulates linearly (148 mV). Open, since the plan
-   asks for steering on both sides.
+   VCO only, the same run regulates linearly (148 mV). The stop side now
+   sinks in proportion to the VCO's control current instead (Release after a
+   start-up).
 
 Light-load wake overshoot
    At 0.1 mA and no load the output dips about 0.8% at a wake, from the
@@ -503,12 +576,12 @@ Model
 -----
 
 Start-up at fast_hot
-   The model's start-up agrees with the transistors within 3.9% at tt and
-   7.1% at slow_cold but reads 0.60 us against 1.88 us at fast_hot. There
-   the transistors' VOUT reaches the top of the 2% band within 20 ns of
-   boost's release and its ripple peaks stay above 9.18 V until the run
-   ends, while the model's VOUT stops about 0.09 V lower after the release
-   and climbs to the same level only over the loop's 0.3 us. A pump pipeline
-   of half a stage period, the divider's dynamic ratio and the comparator's
-   release were each tried in the model and ruled out. The missing charge,
-   about one packet, is not found yet, and the row stays open.
+   Before the start-up landing was mended, the model read 0.60 us against
+   1.88 us at fast_hot, a figure that the end of the transistors' record set.
+   The transistors now start up in 0.85 us there and the model in 0.60 us
+   (29.7%). After boost's release the transistors' VOUT sits about 0.1 V
+   above the model's and its ripple peaks stay above 9.18 V until 0.85 us.
+   A pump pipeline of half a stage period, the divider's dynamic ratio and
+   the comparator's release were each tried in the model and ruled out. The
+   missing charge, about one packet, is not found yet, and the row stays
+   open.

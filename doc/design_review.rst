@@ -242,3 +242,22 @@ above.
        packet periods.
      - regulation at no load; the 3%-high and 3%-low starts of
        ``make noload-starts`` (``doc/crossings.rst``)
+
+Landed design
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - 26
+     - The fast_hot start-up was judged on its record's last 20 ns, and VOUT's
+       peaks stayed above 2% past 2.6 us.
+     - startup
+     - Stage-clock-rate integrator, stop-side sink. Fixed.
+     - startup and load_step, every corner

@@ -34,6 +34,9 @@ module stimpump (
   integer steer_count;
   real steer_high [0:TABLE-1];
   real steer_low [0:TABLE-1];
+  real sink_high [0:TABLE-1];
+  real sink_low [0:TABLE-1];
+  real integrator_high [0:TABLE-1];
   integer vco_count;
   real vco_control [0:TABLE-1];
   real vco_rate [0:TABLE-1];
@@ -54,7 +57,7 @@ module stimpump (
   logic range_q, align_q;
   logic wake, boost, stop, boost_seen, stop_seen, running;
   real en_rise, boost_change, stop_change, boost_fall;
-  real tap, vctl, comp, amp_current, series_current, steer_current, rate, phase;
+  real tap, vctl, comp, amp_current, series_current, steer_current, sink_current, integrator_current, rate, phase;
   real pending, delivered, parked, divider_current, chain_level, chain_current;
   integer slot;
 
@@ -71,6 +74,9 @@ module stimpump (
       0: begin low = steer_high[index]; high = steer_high[index + 1]; end
       1: begin low = steer_low[index]; high = steer_low[index + 1]; end
       2: begin low = amp_current_table[index]; high = amp_current_table[index + 1]; end
+      4: begin low = sink_high[index]; high = sink_high[index + 1]; end
+      5: begin low = integrator_high[index]; high = integrator_high[index + 1]; end
+      6: begin low = sink_low[index]; high = sink_low[index + 1]; end
       default: begin low = park_current[index]; high = park_current[index + 1]; end
     endcase
     return low + share * (high - low);
@@ -215,16 +221,20 @@ module stimpump (
       series_current = -comp / resistance;
     end
 
-    // steering while boost is tripped
+    // In the 9.0 V range an integrator whose transconductance follows the VCO's control current adds to the
+    // resistor's current, except while boost steers. Stop sinks from the node, less at 5.0 V.
+    integrator_current = (en && range_q && !boost) ? uniform(comp, steer_first, steer_step, steer_count, 5) * (vctl - comp) : 0.0;
     steer_current = boost ? uniform(comp, steer_first, steer_step, steer_count, range_q ? 0 : 1) : 0.0;
-    comp = comp + (series_current + steer_current) * STEP / comp_capacitance;
+    sink_current = stop ? uniform(comp, steer_first, steer_step, steer_count, range_q ? 4 : 6) : 0.0;
+    comp = comp + (series_current + integrator_current + steer_current - sink_current) * STEP / comp_capacitance;
 
-    // VCO: boost takes it to the top in the 9.0 V range, from which its filtered boost gate lets it fall; stop halts it
+    // VCO: boost takes it to the top in the 9.0 V range, from which it falls at once or with the block run's time constant; stop halts it
     if (!wake || stop) rate = 0.0;
     else if (boost && range_q) rate = vco_boost_top;
     else begin
       rate = vco_law(vctl);
-      if (range_q && boost_fall >= 0.0 && vco_boost_top * $exp(-(now - boost_fall) / vco_release_tau) > rate)
+      if (range_q && boost_fall >= 0.0 && vco_release_tau > 0.0
+          && vco_boost_top * $exp(-(now - boost_fall) / vco_release_tau) > rate)
         rate = vco_boost_top * $exp(-(now - boost_fall) / vco_release_tau);
     end
 

@@ -82,7 +82,7 @@ def vco_rate(folder, env, index, vctl, expected):
         "ibias vdd ibias 5u", "ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})", "ren en_src en 1k", f"vctlsrc vctl 0 {vctl}",
         *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}"),
         "* the bias diode sits in the amplifier", "vrefsrc vref 0 1.2",
-        "xamp vref vref spare boost rangeq ibias en vdd 0 error_amp", "cspare spare 0 1p",
+        "xamp vref vref spare boost stop rangeq ibias en vdd 0 error_amp", "cspare spare 0 1p",
         "xvco vctl boost stop rangeq en ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
         ".save v(clk) v(wake)", f".tran {step:.3e} {stop:.4e}"]
     data = run_raw(folder, f"vco{index}", lines)
@@ -233,7 +233,7 @@ def amplifier_dc(folder, env, range_bit, name):
     """Output against tap around VREF, and the tap that holds each output."""
     lines = common(env) + ["ibias vdd ibias 5u", "vrefsrc vref_src 0 1.2", "rref vref_src vref 1k", *logic("en", "{vdd}"),
                            *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}" if range_bit else "0"),
-                           "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
+                           "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
                            "xvco vctl boost stop rangeq 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
                            "vtap tap 0 1.2", ".dc vtap 1.15 1.25 0.2m"]
     data = run_raw(folder, name, lines)
@@ -257,7 +257,7 @@ def amplifier_ac(folder, env, range_bit, tap, out, vctl_op, name):
     tap_op = float(np.interp(vctl_op, out[order], tap[order]))
     lines = common(env) + ["ibias vdd ibias 5u", "vrefsrc vref_src 0 1.2", "rref vref_src vref 1k", *logic("en", "{vdd}"),
                            *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}" if range_bit else "0"),
-                           "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
+                           "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
                            "xvco vctl boost stop rangeq 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
                            f"vtap tap 0 dc {tap_op:.6f} ac 1", ".ac dec 40 1e3 1e9",
                            ".control", "set filetype=ascii", "run", f"wrdata {name}.txt v(vctl)", "quit", ".endc"]

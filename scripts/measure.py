@@ -66,16 +66,38 @@ def settling(time, vout, step, vset, stop=None, band_pct=3.0):
     return float(error.max()), settle * 1e6, bool(outside.size and outside[-1] == error.size - 1)
 
 
+def startup_time(time, vout, start, vset, stop=None, band_pct=2.0, hold=300e-9):
+    """Time after start from which VOUT stays inside the band, given only where it has held the band for hold before stop."""
+    stop = time[-1] if stop is None else stop
+    _, settle, unsettled = settling(time, vout, start, vset, stop, band_pct)
+    held = stop - start - settle * 1e-6
+    if unsettled or held < hold:
+        raise MeasureError(f"VOUT has been inside {band_pct:g}% for {max(held, 0) * 1e9:.0f} ns when the record ends at "
+                           f"{stop * 1e6:.3f} us, under the {hold * 1e9:.0f} ns that a start-up figure needs")
+    return settle
+
+
 def step(args):
     time, (vout, setting) = read_wrdata(args.file, vectors=2)
-    events = [("", "step", args.step, args.release)]
+    vset = float(setting[0])
+    events = [("", "step", args.step)]
     if args.release is not None:
-        if args.release <= args.step:
-            raise MeasureError("the release must come after the step")
-        events.append(("release_", "release", args.release, None))
+        if args.release == args.step:
+            raise MeasureError("the step and the release can't come at the same time")
+        events.append(("release_", "release", args.release))
     figures = {}
-    for prefix, event, start, stop in events:
-        excursion, settle, unsettled = settling(time, vout, start, float(setting[0]), stop)
+    if args.enable is not None:
+        first = min(start for _, _, start in events)
+        if args.enable >= first:
+            raise MeasureError("the enable edge must come before the load changes")
+        try:
+            figures["startup_us"] = startup_time(time, vout, args.enable, vset, first)
+        except MeasureError as error:
+            print(f"note: {error}, so startup_us is not given")
+    # each window runs to the next event or to the end of the record
+    for prefix, event, start in events:
+        later = [other for _, _, other in events if other > start]
+        excursion, settle, unsettled = settling(time, vout, start, vset, min(later) if later else None)
         figures[f"{prefix}excursion_pct"] = excursion
         # a time that only bounds the settling from below could pass a limit it does not meet
         if unsettled:
@@ -87,10 +109,7 @@ def step(args):
 
 def startup(args):
     time, (vout, setting) = read_wrdata(args.file, vectors=2)
-    _, settle, unsettled = settling(time, vout, args.start, float(setting[0]), band_pct=args.band)
-    if unsettled:
-        raise MeasureError(f"VOUT is outside {args.band:g}% when the run ends, so the start-up is longer than the run")
-    return {"startup_us": settle}
+    return {"startup_us": startup_time(time, vout, args.start, float(setting[0]), band_pct=args.band, hold=args.hold)}
 
 
 def packet_starts(time, vout, slope=10e6):
@@ -170,12 +189,14 @@ def main(argv=None):
     two = commands.add_parser("step")
     two.add_argument("file")
     two.add_argument("--step", type=float, required=True, help="time of the load step, s")
-    two.add_argument("--release", type=float, help="time of the load release, which ends the step's window, s")
+    two.add_argument("--release", type=float, help="time of the load release, s")
+    two.add_argument("--enable", type=float, help="time of the enable edge, for the start-up before the first load change, s")
     two.set_defaults(run=step)
     four = commands.add_parser("startup")
     four.add_argument("file")
     four.add_argument("--start", type=float, required=True, help="time of the enable edge, s")
     four.add_argument("--band", type=float, default=2.0, help="band around the setting, %%")
+    four.add_argument("--hold", type=float, default=300e-9, help="time inside the band before the record ends, s")
     four.set_defaults(run=startup)
     three = commands.add_parser("mean", help="VOUT, its setting and the window's start, as the regulation deck writes them")
     three.add_argument("file")

@@ -26,8 +26,9 @@ MODEL = [ROOT / "model/stimpump.sv", ROOT / "model/stimpump_tb.sv"]
 SETTING = 9.0
 LOAD_RESISTANCE = 9e3
 EN_TIME = 10e-9
-STOP = 1.9e-6
 BAND_PCT = 2.0
+# the deck's stop rule: to 2.3 us, then on by 100 ns until VOUT has held the band for 300 ns, to 3.3 us at most
+RULE_FIRST, RULE_STEP, RULE_HOLD, RULE_LAST, STOP = 2.3e-6, 100e-9, 300e-9, 3.25e-6, 3.3e-6
 
 # VCO control points, from the top down until the rate is below the lowest; log-linear
 # interpolation over 0.1 V steps put the fast_hot 1 mA rate 5% low
@@ -55,6 +56,12 @@ CURRENT_BELOW, CURRENT_ABOVE, CURRENT_STEP = 0.6, 0.3, 2e-3
 # steering runs, boost released at the end of the steering so that the VCO's release shows
 STEER_STOP, BOOST_RELEASE = 0.8e-6, 0.6e-6
 STEER_GRID = 0.01
+
+# stop-side sink run: the node falls from SINK_FROM while stop is held from SINK_START
+SINK_FROM, SINK_START, SINK_STOP = 1.3, 20e-9, 1.5e-6
+
+# integrator runs: the compensation node held and swept, the amplifier output held INTEGRATOR_STEP above and below it
+INTEGRATOR_LOW, INTEGRATOR_HIGH, INTEGRATOR_STEP = 0.3, 1.4, 5e-3
 
 # parked chain, VOUT swept
 PARK_TOP, PARK_STEP = 4.0, 0.05
@@ -138,7 +145,7 @@ def amplifier_lines(env, vreg, held):
     lines = loop.common(env) + ["ibias vdd ibias 5u", f"vrefsrc vref_src 0 {vreg:.6f}", "rref vref_src vref 1k",
                                 *loop.logic("en", "{vdd}"), *loop.logic("boost", 0), *loop.logic("stop", 0),
                                 *loop.logic("rangeq", "{vdd}"),
-                                "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
+                                "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
                                 "xvco vctl boost stop rangeq 0 ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
                                 f"vtap tap 0 {vreg:.6f}"]
     if held:
@@ -170,7 +177,7 @@ def steering(env, range_bit, vreg, name):
         "ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})", "ren en_src en 1k",
         f"vboost boost_src 0 pwl(0 0 20n 0 20.2n {{vdd}} {BOOST_RELEASE:.4e} {{vdd}} {BOOST_RELEASE + 0.2e-9:.4e} 0)",
         "rboost boost_src boost 1k", *loop.logic("stop", 0), *loop.logic("rangeq", "{vdd}" if range_bit else "0"),
-        f"vtap tap 0 {vreg:.5f}", "xamp vref tap vctl boost rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
+        f"vtap tap 0 {vreg:.5f}", "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
         f"xvco vctl boost stop rangeq {'en' if range_bit else '0'} ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
         ".save v(xamp.comp) v(vctl) v(clk) v(wake) v(en) v(boost)", f".tran 40p {STEER_STOP:.3e}"]
     return loop.run_raw(env["folder"], name, lines)
@@ -190,6 +197,62 @@ def steer_table(data, capacitance):
     return grid, table
 
 
+def sinking(env, vreg, range_bit, name):
+    """Compensation node falling from SINK_FROM with stop held, the tap at the regulation point, so the node moves by the stop
+    side's sink alone."""
+    lines = loop.common(env) + [
+        "ibias vdd ibias 5u", "vrefsrc vref_src 0 1.2", "rref vref_src vref 1k",
+        "ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})", "ren en_src en 1k",
+        f"vstop stop_src 0 pwl(0 0 {SINK_START:.3e} 0 {SINK_START + 0.2e-9:.4e} {{vdd}})", "rstop stop_src stop 1k",
+        *loop.logic("boost", 0), *loop.logic("rangeq", "{vdd}" if range_bit else "0"),
+        f"vtap tap 0 {vreg:.5f}", "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp", "cwire vctl 0 30f",
+        f".ic v(xamp.comp)={SINK_FROM} v(vctl)={SINK_FROM}", ".save v(xamp.comp)", f".tran 40p {SINK_STOP:.3e}"]
+    return loop.run_raw(env["folder"], name, lines)
+
+
+def sink_table(data, capacitance):
+    """Sink current against the compensation node, from its fall while stop is held."""
+    held = data["time"] > SINK_START + 2e-9
+    time, comp = data["time"][held], data["v(xamp.comp)"][held]
+    falling = np.minimum.accumulate(comp)
+    keep = np.concatenate(([True], np.diff(falling) < -1e-6))
+    if keep.sum() < 10 or falling[0] - falling[-1] < 0.2:
+        raise ModelError("the compensation node did not fall while stop was held")
+    current = np.clip(-capacitance * np.gradient(falling[keep], time[keep]), 0, None)
+    grid = np.arange(0, 1.8 + STEER_GRID / 2, STEER_GRID)
+    # below the lowest level reached the sink is held at its last figure, above the start at its first
+    return np.interp(grid, falling[keep][::-1], current[::-1])
+
+
+def integrator(env, vreg):
+    """Transconductance of the 9.0 V range's integrator from the output-to-node voltage into the compensation node, against the node,
+    from two DC sweeps with the output held above and below the node. Everything else that the node sees cancels in the difference."""
+    currents = []
+    for sign in (1, -1):
+        lines = loop.common(env) + [
+            "ibias vdd ibias 5u", f"vrefsrc vref 0 {vreg:.5f}", *loop.logic("en", "{vdd}"), *loop.logic("boost", 0),
+            *loop.logic("stop", 0), *loop.logic("rangeq", "{vdd}"), f"vtap tap 0 {vreg:.5f}",
+            "xamp vref tap vctl boost stop rangeq ibias en vdd 0 error_amp",
+            f"vcomp xamp.comp 0 {INTEGRATOR_LOW}", f"voffset vctl xamp.comp {sign * INTEGRATOR_STEP}",
+            ".save v(xamp.comp) i(vcomp)", f".dc vcomp {INTEGRATOR_LOW} {INTEGRATOR_HIGH} {STEER_GRID}"]
+        data = loop.run_raw(env["folder"], f"integrator_{'above' if sign > 0 else 'below'}", lines)
+        # the source takes what flows into the node
+        currents.append(data["i(vcomp)"])
+    return integrator_table(data["v(xamp.comp)"], *currents)
+
+
+def integrator_table(level, above, below):
+    """Transconductance on the steering grid from the node currents with the output above and below the node."""
+    gain = (above - below) / (2 * INTEGRATOR_STEP)
+    if level.size < 2 or above.size != level.size or below.size != level.size:
+        raise ModelError("the integrator sweeps do not match")
+    # Where the integrator is off, the amplifier's own output conductance leaves a small negative difference.
+    if gain.max() <= 0 or gain.min() < -0.1 * gain.max():
+        raise ModelError("the integrator's current does not rise with the output above the node")
+    grid = np.arange(0, 1.8 + STEER_GRID / 2, STEER_GRID)
+    return np.interp(grid, level, np.clip(gain, 0, None))
+
+
 def boost_top(data, vdd):
     """The VCO's rate under boost, the wake delay from EN, and the time constant of its fall from the top after boost falls."""
     time = data["time"]
@@ -202,9 +265,10 @@ def boost_top(data, vdd):
     if rate <= 0:
         raise ModelError("the VCO did not run under boost")
 
-    # The boost gate's RC lets the rate fall from the top about exponentially. The time
-    # constant is fitted through the top at boost's fall, over the periods still well above
-    # the rate that the steering set.
+    # The boost gate is discharged when boost falls, so the rate should leave the top
+    # within a period, which the model takes as an immediate fall (a time constant of 0).
+    # Where it falls over several periods, the time constant is fitted through the top at
+    # boost's fall, over the periods still well above the rate that the steering set.
     released = loop.crossings(time, -data["v(boost)"], -vdd / 2)
     edges = loop.crossings(time, data["v(clk)"], vdd / 2)
     if released.size == 0:
@@ -216,7 +280,7 @@ def boost_top(data, vdd):
     falling = 1 / periods > 1.3 / periods[-3:].mean()
     falling = falling & (np.cumsum(~falling) == 0)
     if falling.sum() < 2:
-        raise ModelError("the VCO left its top within a period after boost fell")
+        return rate, float(wake[0] - en[0]), 0.0
     after = (edges[:-1][falling] + periods[falling] / 2) - released[0]
     drop = np.log(1 / periods[falling]) - math.log(rate)
     slope = float(np.sum(after * drop) / np.sum(after ** 2))
@@ -348,25 +412,18 @@ def run_model(folder, vddh, range_bit, setting, stop, out, load_resistance=0.0, 
 
 
 def stop_rule(time, vout):
-    """End of the record where benches/startup.sp would stop: 300 ns inside 2% checked every 100 ns after the first entry."""
+    """End of the record where benches/startup.sp would stop."""
     low, high = SETTING * (1 - BAND_PCT / 100), SETTING * (1 + BAND_PCT / 100)
-    entered = np.nonzero(vout > low)[0]
-    if entered.size == 0:
-        return time[-1]
-    now = time[entered[0]]
-    while now < 1.85e-6:
-        now += 100e-9
-        inside = (time >= now - 300e-9) & (time <= now)
-        if vout[inside].min() > low and vout[inside].max() < high:
+    for check in range(int((RULE_LAST - RULE_FIRST) / RULE_STEP) + 1):
+        now = RULE_FIRST + check * RULE_STEP
+        inside = (time >= now - RULE_HOLD) & (time <= now)
+        if now <= time[-1] and vout[inside].min() > low and vout[inside].max() < high:
             return now
     return time[-1]
 
 
 def startup_time(time, vout):
-    _, settle, unsettled = measure.settling(time, vout, EN_TIME, SETTING, band_pct=BAND_PCT)
-    if unsettled:
-        raise ModelError(f"VOUT is outside {BAND_PCT:g}% when the record ends")
-    return settle
+    return measure.startup_time(time, vout, EN_TIME, SETTING, band_pct=BAND_PCT, hold=RULE_HOLD)
 
 
 # transistors
@@ -405,6 +462,9 @@ def corner_parameters(env):
     release_delay = boost_release(env, vreg, comparator["boost_threshold_pct"])
     grid, steer_high = steer_table(nine, values["comp_capacitance"])
     _, steer_low = steer_table(five, values["comp_capacitance"])
+    sink_high = sink_table(sinking(env, vreg, 1, "sink_9v"), values["comp_capacitance"])
+    sink_low = sink_table(sinking(env, vreg, 0, "sink_5v"), values["comp_capacitance"])
+    integrator_high = integrator(env, vreg)
     top, wake, release = boost_top(nine, env["vdd"])
     ratio9, ratio5, string9, string5 = divider(env)
     park_first, park_current = park(env)
@@ -430,7 +490,7 @@ def corner_parameters(env):
         "park_first": park_first, "park_step": PARK_STEP, "park_count": len(park_current),
         "output_capacitance": values["mim"] + values["stage"] + OUTPUT_WIRE,
     }
-    tables = {"amp_out": out, "amp_current_table": current, "steer_high": steer_high, "steer_low": steer_low, "vco_control": controls, "vco_rate": rates,
+    tables = {"amp_out": out, "amp_current_table": current, "steer_high": steer_high, "steer_low": steer_low, "sink_high": sink_high, "sink_low": sink_low, "integrator_high": integrator_high, "vco_control": controls, "vco_rate": rates,
               "pump_vout": PUMP_VOUTS, "pump_top_charge": charges, "park_current": park_current}
     write_parameters(folder / "stimpump_parameters.svh", {"scalars": scalars, "tables": tables})
     print(f"note: VCO {', '.join(f'{c:.2f} V {r / 1e6:.1f}' for c, r in zip(controls, rates))} MHz, boost top "

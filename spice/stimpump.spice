@@ -21,7 +21,7 @@ xcout9 vout vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * regulation
 xdivider vout tap rangeq en vddh vdd vss divider
-xamp vreg tap vctl boost rangeq ibias en vdd vss error_amp
+xamp vreg tap vctl boost stop rangeq ibias en vdd vss error_amp
 xwindow vref vreg tap boost stop wake en ibias vdd vss window_comp
 xvco vctl boost stop rangeq en ibias clk wake vdd vss vco
 

@@ -42,6 +42,11 @@ XMIN x vctl c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * up to 45% fast for a few periods at fast_hot. The RC spreads it over about 10 ns.
 XRBS boost bst_g vss sky130_fd_pr__res_xhigh_po w=0.35 l=56  $ 410 kohm
 XCBS bst_g vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ 22 fF, bottom plate on vss
+* The fall is not spread. Each nanosecond at the top after boost's release put another
+* 0.1% on VOUT at the end of a start-up.
+XBIN boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIP boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBDIS bst_g boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Boost takes the ring to its top rate only in the 9.0 V range. At 5.0 V each packet is
 * about 3% of the output, and a burst at the top rate put four of them past the stop
 * threshold before the comparator could halt it, so there boost only steers.
@@ -87,6 +92,10 @@ XR1N n1 n5 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XR1NW m1 ready m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1NH m2 halt_b q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1SN q1 nb vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=0.5 ad=0.8932 as=0.8932 pd=6.74 ps=6.74  $ 1.54x XMND
+* The stack below ready is held at VDD while parked. Left low, it shared charge with n1
+* when ready rose and put n1 near mid-supply before the ring had current, and at
+* fast_hot the ring then sat at its metastable point with every node near 0.92 V.
+XR1PC m2 ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ring stage 2
 XR2SP p2 x vdd vdd sky130_fd_pr__pfet_01v8 w=3.42 l=0.25 ad=0.9918 as=0.9918 pd=7.42 ps=7.42

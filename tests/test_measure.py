@@ -96,11 +96,47 @@ def test_step_and_release_are_judged_apart(tmp_path, capsys, dip, rise):
         assert float(figures[name]) == pytest.approx(expected, abs=2e-3)
 
 
-def test_release_before_the_step_fails(tmp_path, capsys):
-    time, vout = step_and_release(0.5, 0.3)
+def start_release_step(rise, dip, start_level=9.0):
+    """A ramp from 0 to start_level by 0.8 us after EN at 10 ns, a release at 2.3 us, a step at 3.8 us, the record to 4.6 us."""
+    time = np.linspace(0, 4.6e-6, 4601)
+    vout = np.interp(time, [0, 10e-9, 0.8e-6, 1.2e-6], [0, 0, start_level, 9.0])
+    up = (time > 2.3e-6) & (time < 2.7e-6)
+    down = (time > 3.8e-6) & (time < 4.2e-6)
+    vout[up] += rise * np.sin(np.pi * (time[up] - 2.3e-6) / 0.4e-6)
+    vout[down] -= dip * np.sin(np.pi * (time[down] - 3.8e-6) / 0.4e-6)
+    return time, vout
+
+
+@pytest.mark.parametrize("rise, dip", [(0.5, 0.3), (0.3, 0.5)])
+def test_release_before_the_step_with_the_startup(tmp_path, capsys, rise, dip):
+    time, vout = start_release_step(rise, dip)
     write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "2e-6", "--release", "1e-6"]) == 1
-    assert "after the step" in capsys.readouterr().err
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "10e-9"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # the ramp reaches 8.82 V at 10 ns plus 8.82/9 of 0.79 us
+    assert float(figures["startup_us"]) == pytest.approx(8.82 / 9 * 0.79, abs=2e-3)
+    assert float(figures["release_excursion_pct"]) == pytest.approx(rise / 9 * 100, rel=1e-3)
+    assert float(figures["excursion_pct"]) == pytest.approx(dip / 9 * 100, rel=1e-3)
+    for name, amplitude in (("release_settle_us", rise), ("settle_us", dip)):
+        expected = 0.4 * (1 - np.arcsin(0.27 / amplitude) / np.pi)
+        assert float(figures[name]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_startup_before_the_release_needs_its_hold(tmp_path, capsys):
+    # 9.3 V after the ramp, falling back inside 2% (9.18 V) only at 2.2 us, 100 ns before the release
+    time, vout = start_release_step(0.3, 0.3, start_level=9.3)
+    vout = np.where((time > 0.8e-6) & (time < 2.3e-6), np.interp(time, [0.8e-6, 2.2e-6, 2.3e-6], [9.3, 9.18, 9.17]), vout)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "10e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "under the 300 ns" in out and "startup_us =" not in out and "release_settle_us =" in out
+
+
+def test_enable_after_a_load_change_fails(tmp_path, capsys):
+    time, vout = start_release_step(0.3, 0.3)
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "2.5e-6"]) == 1
+    assert "before the load changes" in capsys.readouterr().err
 
 
 def sawtooth(start_level, packet, period, stop=10e-6):
@@ -145,12 +181,29 @@ def test_startup_counts_an_overshoot(tmp_path, capsys):
     assert float(figures["startup_us"]) == pytest.approx((crossing - 1e-8) * 1e6, abs=2e-3)
 
 
+def test_startup_inside_only_at_the_end_fails(tmp_path, capsys):
+    # riding above 2% (9.18 V) with peaks until 20 ns before the record ends
+    time = np.arange(0, 2.6e-6, 1e-9)
+    vout = np.interp(time, [0, 0.6e-6, 2.6e-6], [0, 9.15, 9.14]) + 0.045 * np.sin(2 * np.pi * time / 40e-9)
+    vout[time > 2.58e-6] = 9.1
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "1e-8"]) == 1
+    assert "under the 300 ns" in capsys.readouterr().err
+    # the same ride held 300 ns inside before the end gives the figure
+    vout[time > 2.2e-6] = 9.1
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
+    assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "1e-8"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # the last peak above 9.18 V comes within one 40 ns period of 2.2 us, 10 ns after the enable edge
+    assert 2.15 < float(figures["startup_us"]) < 2.19
+
+
 def test_startup_unsettled_at_the_end_fails(tmp_path, capsys):
     time = np.linspace(0, 2e-6, 2001)
     vout = np.interp(time, [0, 2e-6], [0, 8.7])
     write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
     assert measure.main(["startup", str(tmp_path / "v.txt"), "--start", "0"]) == 1
-    assert "longer than the run" in capsys.readouterr().err
+    assert "inside 2% for 0 ns" in capsys.readouterr().err
 
 
 def test_offset_start_skips_the_first_packet(tmp_path, capsys):
