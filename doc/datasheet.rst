@@ -46,7 +46,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one ``signoff run signoff/stimpump.toml`` of
-commit 5146c80 at the three corners tt (27 C, VDDH 3.3 V), slow_cold (ss,
+commit 3f7c9a0 at the three corners tt (27 C, VDDH 3.3 V), slow_cold (ss,
 -20 C, 3.0 V) and fast_hot (ff, 85 C, 3.6 V). The pump stages are simulated
 from the drawn stage's extraction and the other blocks from their
 schematics. Minimum and maximum are over the corners and typical is tt. A
@@ -56,32 +56,39 @@ figure in bold is outside the specification's limit and is listed in
 ================================  ================  ===========  ===========  ===========  ==========
 parameter                         condition         min          typ          max          limit
 ================================  ================  ===========  ===========  ===========  ==========
-VOUT error, 9.0 V                 1 mA              -1.86%       -0.45%       +1.87%       within 3%
-VOUT error, 9.0 V                 no load           +1.44%       +2.37%       +2.57%       within 3%
-VOUT error, 5.0 V                 1 mA              +0.64%       +1.44%       +2.81%       within 3%
-VOUT error, 5.0 V                 no load           +2.58%       +2.58%       **+3.77%**   within 3%
-setpoint error, 30 samples        tt, both ranges   -1.60%                    +1.65%       within 3%
-efficiency                        9.0 V, 1 mA       40.4%        44.7%        44.7%        40% min
-ripple, peak to peak              9.0 V, 1 mA       100 mV       100 mV       192 mV       250 mV max
-start-up to within 2%             9.0 V, 1 mA       0.79 us      0.79 us      1.88 us      2 us max
-peak VDDH current ratio           9.0 V, 1 mA       0.555        0.583        **0.741**    0.70 max
-step excursion, 0.1 to 1 mA       9.0 V             2.96%        2.96%        3.80%        5% max
-step settling to 3%               9.0 V             0            0            0.57 us      1.5 us max
-step excursion, 0.1 to 1 mA       5.0 V             4.94%        8.38%        **8.38%**    5% max
-release excursion, 1 to 0.1 mA    9.0 V             0.96%        0.96%        2.88%        5% max
-release excursion, 1 to 0.1 mA    5.0 V             3.51%        4.26%        4.84%        5% max
-supply current, EN = 0            tt                             0.60 uA                   1 uA max
-supply current, no load           tt, 9.0 V                      91.9 uA                   150 uA max
-largest gate oxide voltage        VDDH 3.6 V        5.15 V       5.21 V       5.38 V       5.5 V max
+VOUT error, 9.0 V                 1 mA              -1.81%       -1.16%       -0.33%       within 3%
+VOUT error, 9.0 V                 no load           +1.56%       +2.16%       +2.45%       within 3%
+VOUT error, 5.0 V                 1 mA              +0.13%       +1.30%       +2.15%       within 3%
+VOUT error, 5.0 V                 no load           +2.48%       +2.48%       **+3.45%**   within 3%
+setpoint error, 30 samples        tt, both ranges   -1.84%                    +1.32%       within 3%
+efficiency                        9.0 V, 1 mA       43.3%        43.7%        44.0%        40% min
+ripple, peak to peak              9.0 V, 1 mA       73 mV        73 mV        137 mV       250 mV max
+start-up to within 2%             9.0 V, 9 kohm     0.79 us      0.79 us      1.27 us      2 us max
+start-up to within 2%             9.0 V, 1 mA       0.84 us      0.84 us      1.38 us      2 us max
+peak VDDH current ratio           9.0 V, 1 mA       0.508        0.596        **0.792**    0.70 max
+step excursion, 0.1 to 1 mA       9.0 V             2.90%        2.90%        3.09%        5% max
+step settling to 3%               9.0 V             0            0            0.12 us      1.5 us max
+step excursion, 0.1 to 1 mA       5.0 V             3.73%        3.73%        4.03%        5% max
+step settling to 3%               5.0 V             0.13 us      0.15 us      0.17 us      1.5 us max
+release excursion, 1 to 0.1 mA    9.0 V             2.25%        2.86%        2.94%        5% max
+release settling to 3%            9.0 V             0            0            0            1.5 us max
+release excursion, 1 to 0.1 mA    5.0 V             3.34%        4.83%        4.89%        5% max
+release settling to 3%            5.0 V             1.19 us      1.46 us      1.46 us      1.5 us max
+supply current, EN = 0            tt                             0.13 uA                   1 uA max
+supply current, no load           tt, 9.0 V                      106.8 uA                  150 uA max
+largest gate oxide voltage        VDDH 3.6 V        5.07 V       5.22 V       5.29 V       5.5 V max
 largest drain-source voltage      VDDH 3.6 V        5.23 V       5.45 V       5.65 V       10.5 V max
-loop phase margin                 0.1 and 1 mA      50.8 deg     59.2 deg     59.2 deg     45 deg min
+loop phase margin                 0.1 and 1 mA      50.9 deg     55.1 deg     55.1 deg     45 deg min
 ================================  ================  ===========  ===========  ===========  ==========
 
-The peak VDDH current ratio is the largest 2 ns average of the VDDH current
-with the stages staggered over the same with ALIGN = 1. After a release at
-5.0 V the output settles back into 3% in 0.57 us at slow_cold, and at tt and
-fast_hot it is still outside when the run ends. At 5.0 V and light load each
-charge packet is 3 to 4.5% of VOUT, which sets the 5.0 V misses above.
+A start-up time is the time after the EN edge from which VOUT stays within
+2% of 9.0 V, counted only where VOUT then holds the band for 300 ns. The
+start-up into 1 mA uses a current load. The release and the step follow a
+start-up into 1 mA, the release at 2.3 us and the step back to 1 mA at
+3.8 us. The peak VDDH current ratio is the largest 2 ns average of the VDDH
+current with the stages staggered over the same with ALIGN = 1. At 5.0 V
+and light load each charge packet is 3 to 4.5% of VOUT, which sets the
+5.0 V no-load miss and the 5.0 V release's small margins.
 
 The stage drawn in ``scripts/draw_pump_stage.py`` delivers 1.571 mA at tt,
 1.326 mA at slow_cold and 1.738 mA at fast_hot into an output held 4.0 V
@@ -102,8 +109,10 @@ Curves
 ------
 
 Start-up from EN with a discharged output into 9 kohm (1 mA at 9.0 V). The
-first 0.3 to 0.45 us are the wake delay, while the divider closes. At
-fast_hot VOUT rides at the stop threshold, just above 2%, until 1.88 us.
+first 0.2 to 0.45 us are the wake delay, while the divider closes. After
+boost's release VOUT lands up to 1.2% high at tt, 1.5% high at fast_hot and
+1.2% low at slow_cold, and the integrator brings it back towards the
+regulation point over about a microsecond.
 
 .. image:: datasheet/startup.png
 
@@ -122,8 +131,8 @@ its model bench run (``make model-records``, ``doc/model_records.csv``). Each
 run starts from a discharged output and averages from 8 to 24 us, so the
 means are not the regulation bench's figures, and these curves have not been
 compared with transistor runs. The model's start-up agrees with the
-transistors within 3.9% at tt and 7.1% at slow_cold, and misses at fast_hot
-(0.60 against 1.88 us), which ``signoff/pending`` lists.
+transistors within 3.7% at tt and 7.0% at slow_cold, and misses at fast_hot
+(0.60 against 0.85 us), which ``signoff/pending`` lists.
 
 .. image:: datasheet/model_load.png
 

@@ -12,7 +12,7 @@ stimpump is an on-chip positive high-voltage supply for the electrode drivers of
             (each pump_stage holds its six drivers, flying and gate capacitors)
 ```
 
-Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each branch's flying capacitor is split into a 10 pF main and a 12 pF segment, and the segment's bottom plate rises three slots after the main plate's, so each transfer lands as two packets and each VDDH edge charges about half the capacitance. Regulation is pulse-frequency. A five-transistor OTA compares the divided output with a regulation point at 75/77 of VREF and sets the control of a five-stage ring VCO, whose rate rises about a decade per 110 to 160 mV, so the loop's crossover follows the stage clock from 0.1 to 1 mA. The compensation resistor is switched with the latched range. A window comparator on the same tap steers the compensation node up when the output falls 1.5% below its setting, and in the 9.0 V range also pulls the VCO to its top rate; it halts the VCO when the output rises 2% above. A wake delay of about 300 ns holds the VCO and gates both comparator outputs until the divider and the regulation point have settled. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
+Three cross-coupled stages are driven by four-phase non-overlapping clocks. Each branch's flying capacitor is split into a 10 pF main and a 12 pF segment, and the segment's bottom plate rises three slots after the main plate's, so each transfer lands as two packets and each VDDH edge charges about half the capacitance. Regulation is pulse-frequency. A five-transistor OTA compares the divided output with a regulation point at 75/77 of VREF and sets the control of a five-stage ring VCO, whose rate rises about a decade per 110 to 160 mV, so the loop's crossover follows the stage clock from 0.1 to 1 mA. The compensation resistor is switched with the latched range. A window comparator on the same tap steers the compensation node up when the output falls 1.5% below its setting, and in the 9.0 V range also pulls the VCO to its top rate. It halts the VCO when the output rises 2% above, and the stop side then also sinks from the compensation node in proportion to the VCO's control current, four times as much in the 9.0 V range as at 5.0 V. In the 9.0 V range a second pair integrates the compensation resistor's voltage into the node with a tail that copies the VCO's control current, so the integrating rate follows the stage clock and a start-up's landing is pulled onto the corner's own 1 mA control within a microsecond. A wake delay of about 300 ns holds the VCO and gates both comparator outputs until the divider and the regulation point have settled. The sequencer staggers the three stages by one slot, so no two stages charge their capacitors at once and the peak VDDH current falls. ALIGN puts the stages on the same slots for comparison. The technique follows *Design of High-Voltage Generator with Low Supply Peak Current for Biomedical Applications* (W.-H. Cheng), Chapter 3.
 
 ## Ports
 
@@ -59,12 +59,14 @@ The datasheet, with the electrical characteristics over the corners and the main
 
 The pump is the three-stage chain's charge per slot q(f, VOUT). It is linear in the slot rate above half the top rate and flat below, and its VOUT dependence comes from chain runs at the top rate with VOUT held at 2, 5, 8 and 9.3 V. A higher VDDH shifts it by four times the change. The charge reaches the output as packets at the output stage's slots, a main packet (10/22 of a branch's charge) and a segment packet three slots later (12/22), each decaying with the transfer time constant, so the model's sawtooth follows the transistors'. While the chain runs, it stores 1.5 times a stage's flying capacitance per volt of VOUT rise, because stage k's top plates sit on average (2k - 1)/6 of the way to VOUT. While the chain is parked, a DC current from VDDH flows through it into VOUT (at tt about 9 mA at 0 V, 0.1 mA at 1.3 V and nothing from 2 V), which is what charges the output to about 1.2 V before the wake.
 
-The VCO law is log-linear between simulated points in 50 mV steps over the working range, clamped at the top. In the 9.0 V range boost takes the VCO to its boost top rate, and after boost falls the rate decays from the top with the time constant of the boost gate's RC. Stop halts it. The error amplifier is its output current against the tap with the output held, shifted by the tap at which its DC sweep holds the present output, so its finite gain, offset and output current limit come from the two sweeps. It drives the control node, which connects through the compensation resistor of the latched range to the 40 pF capacitor. While boost is tripped, the steering current measured in a block run with boost asserted charges that capacitor (about 225 uA, 5.6 V/us at tt). The window comparator takes its thresholds and delays from `benches/window.sp`'s circuit, with a longer release of boost (11.9 ns against 9.0 ns at fast_hot) measured with the tap rising from far below, as at the end of a start-up. The wake delay, the divider ratio and string current, the compensation parts and the output capacitance (the 200 pF MIM, the extracted stage's output capacitance and the wire) come from block runs and the cells netlist at the corner. RANGE and ALIGN are taken only while EN = 0.
+The VCO law is log-linear between simulated points in 50 mV steps over the working range, clamped at the top. In the 9.0 V range boost takes the VCO to its boost top rate, and after boost falls the rate leaves the top within a period in the block run, so the model lets it fall at once. Stop halts it. The error amplifier is its output current against the tap with the output held, shifted by the tap at which its DC sweep holds the present output, so its finite gain, offset and output current limit come from the two sweeps. It drives the control node, which connects through the compensation resistor of the latched range to the 40 pF capacitor. While boost is tripped, the steering current measured in a block run with boost asserted charges that capacitor (about 225 uA, 5.6 V/us at tt). In the 9.0 V range the integrator adds its transconductance times the voltage across the resistor, except while boost is tripped, and while stop is tripped the range's sink discharges the capacitor, each as a table against the node's voltage from a block run. The window comparator takes its thresholds and delays from `benches/window.sp`'s circuit, with a longer release of boost (11.9 ns against 9.0 ns at fast_hot) measured with the tap rising from far below, as at the end of a start-up. The wake delay, the divider ratio and string current, the compensation parts and the output capacitance (the 200 pF MIM, the extracted stage's output capacitance and the wire) come from block runs and the cells netlist at the corner. RANGE and ALIGN are taken only while EN = 0.
 
 | model parameter | block simulation |
 |---|---|
 | VCO law and top | `vco_rate` of `scripts/loop.py`, control from 1.3 V down until the rate is below 30 MHz |
 | boost top rate, its decay, wake delay, steering current | error amplifier and VCO with boost asserted 10 ns after EN and released at 0.6 us |
+| integrator transconductance | error amplifier with the compensation node held and swept, the output held 5 mV above and below it |
+| stop sink in each range | error amplifier with stop asserted and the compensation node falling from 1.3 V |
 | charge per slot, transfer time constant | `pump_current` of `scripts/loop.py`: the chain at the boost top rate at four held VOUT, and at half that rate at 9.0 V |
 | current through the parked chain | the chain with its clocks parked, VOUT swept at DC |
 | thresholds, delays, regulation point | `benches/window.sp` and a tap rising at 1.5 mV/ns from 0.3 V |
@@ -78,32 +80,33 @@ The model leaves out the filling of the stages' internal nodes in the first peri
 
 ## Results
 
-The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 5146c80, in which every whole-circuit run simulates the drawn stage's extraction. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA on the schematic stage of commit 9285c4e (`make sim` repeats the run on the present design).
+The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 3f7c9a0, in which every whole-circuit run simulates the drawn stage's extraction. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA on the schematic stage of commit 9285c4e (`make sim` repeats the run on the present design).
 
 ![VOUT and stage clocks at tt](doc/vout_tt.png)
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_tt (9.0 V, 1 mA) | within 3% | -0.45% | | | met |
-| vout_accuracy, 9.0 V, 1 mA | within 3% | -0.45% | -1.86% | +1.87% | met |
-| vout_accuracy, 5.0 V, 1 mA | within 3% | +1.44% | +0.64% | +2.81% | met |
-| vout_accuracy, 9.0 V, no load | within 3% | +2.37% | +1.44% | +2.57% | met |
-| vout_accuracy, 5.0 V, no load | within 3% | +2.58% | +3.77% | +3.51% | not met |
-| efficiency | at least 40% | 44.7% | 41.3% | 40.4% | met |
-| ripple | at most 250 mV | 100 mV | 192 mV | 183 mV | met |
-| setpoint_mismatch (30 samples each range, tt) | within 3% | -1.60% to +1.65% | | | met |
-| startup | at most 2 us | 0.79 us | 1.26 us | 1.88 us | met |
-| peak_ratio | at most 0.70 | 0.583 | 0.741 | 0.555 | not met |
-| load_step_excursion, 9.0 V | at most 5% | 2.96% | 3.62% | 3.80% | met |
-| load_step_settle, 9.0 V | at most 1.5 us | 0 | 0.57 us | 0.16 us | met |
-| load step at 5.0 V (own rows) | 5%, 1.5 us | 8.38%, 0.38 us | 5.02%, 0.03 us | 4.94%, 0.29 us | excursion not met |
-| load release at 9.0 V (own rows) | 5%, 1.5 us | 0.96%, 0 | 1.96%, 0 | 2.88%, 0 | met |
-| load release at 5.0 V (own rows) | 5%, 1.5 us | 4.26%, unsettled | 3.51%, 0.57 us | 4.84%, unsettled | settle not met |
-| supply_disabled | at most 1 uA | 0.60 uA | | | met |
-| supply_noload | at most 150 uA | 91.9 uA | | | met |
-| stress_oxide (VDDH 3.6 V) | at most 5.5 V | 5.21 V | 5.38 V | 5.15 V | met |
+| function_tt (9.0 V, 1 mA) | within 3% | -1.16% | | | met |
+| vout_accuracy, 9.0 V, 1 mA | within 3% | -1.16% | -1.81% | -0.33% | met |
+| vout_accuracy, 5.0 V, 1 mA | within 3% | +1.30% | +0.13% | +2.15% | met |
+| vout_accuracy, 9.0 V, no load | within 3% | +2.16% | +1.56% | +2.45% | met |
+| vout_accuracy, 5.0 V, no load | within 3% | +2.48% | +3.32% | +3.45% | not met |
+| efficiency | at least 40% | 43.7% | 44.0% | 43.3% | met |
+| ripple | at most 250 mV | 73 mV | 117 mV | 137 mV | met |
+| setpoint_mismatch (30 samples each range, tt) | within 3% | -1.84% to +1.32% | | | met |
+| startup (into 9 kohm, held 300 ns) | at most 2 us | 0.79 us | 1.27 us | 0.84 us | met |
+| startup_current_load (into 1 mA, held 300 ns, own row) | at most 2 us | 0.84 us | 1.38 us | 0.94 us | met |
+| peak_ratio | at most 0.70 | 0.596 | 0.792 | 0.508 | not met |
+| load_step_excursion, 9.0 V | at most 5% | 2.90% | 3.09% | 2.95% | met |
+| load_step_settle, 9.0 V | at most 1.5 us | 0 | 0.12 us | 0 | met |
+| load step at 5.0 V (own rows) | 5%, 1.5 us | 3.73%, 0.15 us | 4.01%, 0.17 us | 4.03%, 0.13 us | met |
+| load release at 9.0 V (own rows) | 5%, 1.5 us | 2.86%, 0 | 2.25%, 0 | 2.94%, 0 | met |
+| load release at 5.0 V (own rows) | 5%, 1.5 us | 4.83%, 1.46 us | 3.34%, 1.19 us | 4.89%, 1.43 us | met |
+| supply_disabled | at most 1 uA | 0.13 uA | | | met |
+| supply_noload | at most 150 uA | 106.8 uA | | | met |
+| stress_oxide (VDDH 3.6 V) | at most 5.5 V | 5.22 V | 5.29 V | 5.07 V | met |
 | stress_vds (VDDH 3.6 V) | at most 10.5 V | 5.45 V | 5.65 V | 5.23 V | met |
-| loop_phase_margin | at least 45 deg | 59.2 deg | 54.1 deg | 50.8 deg | met |
+| loop_phase_margin | at least 45 deg | 55.1 deg | 53.9 deg | 50.9 deg | met |
 | window boost and stop delay (own rows) | at most 10 ns | 8.74, 8.34 ns | 8.68, 8.18 ns | 9.00, 8.62 ns | met |
 | window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.71 to -1.28%, stop 1.66 to 2.29% | | | met |
 | window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.124%, stop 0.154% | | | met |
@@ -111,11 +114,15 @@ The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 5146
 | flow_setup_slack (slow Liberty at 2.083 ns, fast at 1.31 ns, 5% derate) | at least 0 | slow +0.020 ns, fast +0.324 ns | | | met |
 | flow_hold_slack | at least 0 | slow +0.723 ns, fast +0.225 ns | | | met |
 | flow_violations (routing, antenna, KLayout DRC) | 0 | 0 | | | met |
-| model_startup_agreement (model against transistors) | at most 10% | 3.9% (0.82, 0.79 us) | 7.1% (1.36, 1.27 us) | 68.3% (0.60, 1.88 us) | not met |
+| model_startup_agreement (model against transistors) | at most 10% | 3.7% (0.82, 0.79 us) | 7.0% (1.36, 1.27 us) | 29.6% (0.60, 0.85 us) | not met |
 
-Two figures depend on the step control more than the rest. With tight tolerances (reltol 1e-3, trtol 1, either integration) the slow_cold stress run gives 5.27 to 5.28 V of oxide, so the 5.38 V above errs high. Efficiency at fast_hot read 41.4% in a run whose only difference was the form of the `.tran` line, because its 0.3 us window holds few packets.
+A start-up figure is the time after the EN edge from which VOUT stays within 2% of 9.0 V, and it is given only where VOUT has held the band for 300 ns before the record ends. The start-up deck runs to 2.3 us and on until that holds. The load-step deck starts up into a 1 mA current load from a discharged output, releases to 0.1 mA at 2.3 us and steps back to 1 mA at 3.8 us, so the release and the step start from the state that a start-up leaves. The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below.
 
-The drawn stage on its own, from `signoff run signoff/pump_stage.toml` of the same commit (SIGNOFF PASS):
+The model row's transistor start-ups come from the model bench's own run of the start-up deck. At fast_hot the transistors' VOUT sits about 0.1 V above the model's after boost's release, and its ripple peaks stay above 9.18 V until 0.85 us, while the model's VOUT holds the band from 0.60 us. The missing charge, about one packet, is not yet accounted for.
+
+With tight tolerances (reltol 1e-3, trtol 1, either integration) the slow_cold stress run of commit 5146c80 gave 5.27 to 5.28 V of oxide against 5.38 V at the configuration's tolerances, so the stress figures at slow_cold err high.
+
+The drawn stage on its own, from `signoff run signoff/pump_stage.toml` of commit 5146c80 (SIGNOFF PASS); the stage has not changed since:
 
 | row or check | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -124,11 +131,7 @@ The drawn stage on its own, from `signoff run signoff/pump_stage.toml` of the sa
 | DRC (KLayout and Magic), LVS | clean, match | passed | | |
 | area | | 119,518 um2 (567.6 x 210.6 um) | | |
 
-The model row is from `signoff sim signoff/stimpump.toml model` at each corner on this design, after the run above, so its transistor start-ups (0.791, 1.273 and 1.881 us) differ slightly from the startup row's. At fast_hot the transistors' VOUT rises to the top of the 2% band within 20 ns of boost's release and its ripple peaks (9.19 to 9.22 V) stay above 9.18 V until the 1.9 us run ends, so both start-up figures there are set by the end of the run. The model's VOUT stops about 0.09 V lower after boost's release and reaches the same regulated level (mean 9.14 V, peaks 9.18 V) only over the loop's 0.3 us, so it stays within 2% from 0.6 us. Its boost release delay (11.9 ns) and the VCO's fall from its top (12.8 ns) come from block runs and agree with a transistor start-up at fast_hot that saved those nodes, run once outside the benches. The missing charge, about 16 pC or one packet, is not yet accounted for.
-
-The load-step rows report no settling time where VOUT is still outside 3% when the window ends, since that time would only bound the settling from below.
-
-At 5.0 V and light load each packet is 3 to 4.5% of VOUT, because the stage drop is (4 VDDH - VOUT)/3, against a window of 3.4% between the boost and stop thresholds. That sets the 5.0 V no-load, step and release figures that miss. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, and `doc/crossings.rst` keeps the runs outside CI (crossings, power-down, no-load starts, range change).
+At 5.0 V and light load each packet is 3 to 4.5% of VOUT, because the stage drop is (4 VDDH - VOUT)/3, against a window of 3.4% between the boost and stop thresholds. That sets the 5.0 V no-load figures that miss, and the 5.0 V release's small margins. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, and `doc/crossings.rst` keeps the runs outside CI (crossings, power-down, no-load starts, range change).
 
 ## Sign-off
 
@@ -157,24 +160,24 @@ Four more targets make the records outside CI that `doc/crossings.rst` keeps, fr
 
 ## CPU time
 
-CPU minutes of each bench in the `signoff run` of commit 5146c80, from its run folders' times (every ngspice run is single-threaded), with eight runs at once on this 8-core machine. The whole run took 141 CPU-minutes (`time`, user and system) and 23 minutes. `signoff run signoff/pump_stage.toml` takes under a minute.
+CPU minutes of each bench in the `signoff run` of commit 3f7c9a0, from its run folders' times (every ngspice run is single-threaded), with eight runs at once on this 8-core machine. The whole run took 131 CPU-minutes (`time`, user and system) and 19.4 minutes. `signoff run signoff/pump_stage.toml` takes under a minute.
 
 | bench | runs | simulated us per run | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
-| regulation, 1 mA | 6 | 1.1 | 22.4 | 4.6 |
-| regulation, no load | 6 | 7 at 9.0 V, 20 at 5.0 V | 7.2 | 1.6 |
-| startup | 3 | 1.2 to 1.9 | 27.6 | 10.8 |
-| load_step | 6 | 2.0 | 21.5 | 4.7 |
-| loop (block runs) | 3 | | 21.4 | 7.8 |
-| stress | 3 | 3.6 | 20.9 | 7.3 |
-| peak | 3 | 1.45 | 12.4 | 4.7 |
-| window (block runs) | 33 | 2.5 | 2.5 | 0.1 |
-| planted fault (regulation at tt) | 1 | 1.1 | 2.3 | 2.3 |
-| setpoint (block runs) | 60 | 2 | 1.6 | 0.03 |
-| supply | 1 | 12 | 1.3 | 1.3 |
-| model (block runs, Icarus and the transistor start-up; clean-clone CI of 3e01520) | 3 | 1.2 to 1.9 | 33.1 | 11 |
-| flow (ORFS, two threads; same CI) | 1 | | 2.7 wall | 2.7 |
-| logic (Icarus; same CI) | 1 | | 0.02 | 0.02 |
+| regulation, 1 mA | 6 | 1.1 | 9.7 | 2.1 |
+| regulation, no load | 6 | 7 at 9.0 V, 20 at 5.0 V | 3.5 | 0.8 |
+| startup | 3 | 2.3 | 19.2 | 6.9 |
+| load_step (start-up, release and step) | 6 | 4.6 | 41.8 | 10.2 |
+| loop (block runs) | 3 | | 14.0 | 4.8 |
+| stress | 3 | 3.6 | 9.7 | 3.5 |
+| peak | 3 | 1.45 | 6.2 | 2.3 |
+| window (block runs) | 33 | 2.5 | 1.3 | 0.1 |
+| planted faults (regulation at tt, logic) | 2 | 1.1 | 1.3 | 1.3 |
+| setpoint (block runs) | 60 | 2 | 0.8 | 0.02 |
+| supply | 1 | 12 | 0.9 | 0.9 |
+| model (block runs, Icarus and the transistor start-up) | 3 | 2.3 | 20.9 | 7.2 |
+| flow (ORFS, two threads) | 1 | | 1.3 wall | 1.3 |
+| logic (Icarus) | 1 | | 0.02 | 0.02 |
 
-With the model, flow and logic benches the run is over budget: the clean-clone `.ci/run` of commit 3e01520 took 193 CPU-minutes and 32 minutes in all (both signoff runs, synthesis and tests, exit 0), against 133 CPU-minutes for commit f01defe before those benches, so ci_two_cores is listed in `signoff/pending`. A loaded whole-circuit run costs about 4 CPU-minutes per simulated microsecond. Most of what brought the run from 273 CPU-minutes (its first full run) to 141 is in `doc/design_notes.rst` under whole-circuit benches: poly strings in long sections, the extracted stage's fingers merged, trtol 3 where ngspice had set 1 for the XSPICE devices, 10 ns steps while the VCO idles, and start-up runs that end once VOUT has settled.
+A loaded whole-circuit run costs about 2 to 3 CPU-minutes per simulated microsecond on this machine. Most of what brought the run from 273 CPU-minutes (its first full run) to this is in `doc/design_notes.rst` under whole-circuit benches: poly strings in long sections, the extracted stage's fingers merged, trtol 3 where ngspice had set 1 for the XSPICE devices, 10 ns steps while the VCO idles, and start-up runs that end once VOUT has settled.
 
