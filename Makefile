@@ -8,7 +8,7 @@ BUILD := build/sequencer
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl flow layout extracted layout_plot sim plots stage stage-next model model-records crossings power-down noload-starts range-toggle logic datasheet-plots test pytest signoff deps clean
+.PHONY: all rtl flow layout extracted layout_plot sim plots stage stage-next model model-records crossings power-down noload-starts range-toggle vco-top logic datasheet-plots test pytest signoff deps clean
 
 all: rtl
 
@@ -106,6 +106,10 @@ noload-starts: rtl extracted
 
 range-toggle: rtl extracted
 	$(RECORDS) range_toggle --corner tt --at vset=9,5 --at iload=0,1e-3 --out build/crossings/range_toggle
+
+# the VCO's top under boost, the period that scripts/flow.py times at the slow Liberty
+vco-top:
+	$(RECORDS) vco_top --corner tt,slow_cold,fast_hot --out build/crossings/vco_top
 
 # the next stage of the drawn-stage bench
 # signoff replaces every subcircuit named pump_stage with the drawn stage, so the bench

@@ -3,8 +3,8 @@ Records outside CI
 
 These are the runs that stimpump's signoff corners leave out: each block's
 shortest bench at the crossings of the specification's ranges, a power-down
-with a charged output, the no-load starts and a change of RANGE while
-enabled. Every figure comes from ``signoff sim benches/crossings.toml``.
+with a charged output, the no-load starts, a change of RANGE while enabled
+and the VCO's top under boost. Every figure comes from ``signoff sim benches/crossings.toml``.
 The window comparator, the power-down and the range change were run on the
 circuit of commit 3ded8ac, and the no-load starts on commit 5146c80 (Gear
 integration, trtol 3, 10 ns steps while the VCO idles), with the drawn
@@ -108,6 +108,23 @@ operating points sit between 0.62 and 1.06 V, and at ff_hot_3v0 the 5.0 V,
 0.1 mA point (0.624 V) lies just below the 40 dB range. The loop bench takes
 the amplifier's gain from an AC run at each point, so its margins include
 that.
+
+VCO top under boost
+~~~~~~~~~~~~~~~~~~~
+
+Bench ``vco_top`` (``benches/vco_top.sp``, ``make vco-top``), on the circuit
+of commit 3f7c9a0 at the signoff corners: the VCO in the 9.0 V range with the
+error amplifier's bias diode, boost high from 20 ns, control at 1.3 V and
+30 fF on the clock, its period the mean of rises 100 to 400.
+``scripts/flow.py`` times the slow Liberty at the slow_cold period.
+
+=========  ===========  ==========
+corner     period (ns)  top (MHz)
+=========  ===========  ==========
+tt         1.5415       648.7
+slow_cold  1.9324       517.5
+fast_hot   1.5262       655.2
+=========  ===========  ==========
 
 Pump chain
 ~~~~~~~~~~

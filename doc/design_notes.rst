@@ -562,15 +562,32 @@ Sequencer timing
 ----------------
 
 Outputs late at the slow Liberty
-   Each output must settle within half a slot (1.04 ns at the 480 MHz top
-   rate), leaving the rest to the level shifters and drivers of the pump. At
-   the slow Liberty (ss, 100 C, 1.60 V) the first mapping used set flops for
-   the clocks parked high, whose rising output takes 1.2 to 1.5 ns there
-   (setup slack -0.41 and then -0.66 ns). Larger reset flops were slower
-   still (dfrtp_4, -0.33 ns). Reset flops with an inverter left -0.094 ns,
-   of which 0.19 ns was the port buffer that the flow inserts. The outputs
-   drive one inverter each beside the block, so the flow now leaves the ports
-   unbuffered (``DONT_BUFFER_PORTS``) and the slack is +0.020 ns.
+   Each output must settle within half a slot, leaving the rest to the level
+   shifters and drivers of the pump. At the slow Liberty (ss, 100 C, 1.60 V)
+   the first mapping used set flops for the clocks parked high, whose rising
+   output takes 1.2 to 1.5 ns there (setup slack -0.41 and then -0.66 ns at
+   2.083 ns). Larger reset flops were slower still (dfrtp_4, -0.33 ns). Reset
+   flops with an inverter left -0.094 ns, of which 0.19 ns was the port
+   buffer that the flow inserts. The outputs drive one inverter each beside
+   the block, so the flow leaves the ports unbuffered (``DONT_BUFFER_PORTS``).
+
+Timed at the budget, not at the VCO's top
+   The slow Liberty was timed at 2.083 ns, the architecture's 480 MHz budget
+   (+0.020 ns), but under boost the VCO runs at 517.5 MHz at slow_cold
+   (``make vco-top``), and there the same routed result gave -0.055 ns: a
+   reset flop's falling Q (0.87 ns) and its inverter to the ckb2[0] port. The
+   flow now times the slow Liberty at 1.932 ns. Plain flops holding the
+   complement, through a NAND with a reset wake flag, left -0.377 ns: the
+   timer still times the flag's falling Q, and the shared flag took a
+   buffer. The outputs parked high from the kit's scan set flop (Q rises in
+   0.71 ns) left -0.027 ns, because the flow repaired against the fast
+   corner's 1.31 ns, at which no slow path can be met, and put a buffer on
+   the worst port. Decoding those outputs from the ring alone put an or4 of
+   1.17 ns before the flop (-0.642 ns). The flow now repairs against the slow
+   corner's period, to 0.1 ns of slack: the first RTL then reaches
+   -0.002 ns, and with every output from a kit scan flop (set or reset, scan
+   input off) the slack is +0.114 ns, +0.048 ns at 1.866 ns, the shortest
+   single period of a whole-circuit start-up at slow_cold.
 
 Model
 -----

@@ -261,3 +261,9 @@ Landed design
      - startup
      - Stage-clock-rate integrator, stop-side sink. Fixed.
      - startup and load_step, every corner
+   * - 27
+     - Slow Liberty timed at the 480 MHz budget; at the VCO's 517.5 MHz boost
+       top (slow_cold) setup slack was -0.055 ns.
+     - flow_setup_slack
+     - Scan flops drive the ports; repair at the slow period. Fixed.
+     - flow at the vco_top period

@@ -51,27 +51,37 @@ module sequencer (
   end
 
   // Each clock is set on entering its first high slot and cleared on leaving
-  // its last, one slot after the ring, so every output is one gate from a flop.
-  // A segment rises three slots after its main clock and falls with it, so
-  // each transfer lands as two packets inside the same PMOS window.
+  // its last, one slot after the ring, so every output comes straight from a
+  // flop. A segment rises three slots after its main clock and falls with it,
+  // so each transfer lands as two packets inside the same PMOS window.
   for (genvar k = 0; k < 3; k++) begin : g_stage
-    always_ff @(posedge clk or negedge en) begin
-      if (!en) begin
-        cka[k]  <= 1'b1;
-        ckb[k]  <= 1'b1;
-        cka2[k] <= 1'b0;
-        ckb2[k] <= 1'b1;
-        ga[k]   <= 1'b0;
-        gb[k]   <= 1'b0;
-      end else begin
-        cka[k]  <= (ring[k][0] | cka[k])  & ~ring[k][7];
-        ckb[k]  <= (ring[k][6] | ckb[k])  & ~ring[k][1];
-        cka2[k] <= (ring[k][3] | cka2[k]) & ~ring[k][7];
-        ckb2[k] <= (ring[k][9] | ckb2[k]) & ~ring[k][1];
-        ga[k]   <= (ring[k][8] | ga[k])   & ~ring[k][11];
-        gb[k]   <= (ring[k][2] | gb[k])   & ~ring[k][5];
-      end
-    end
+    output_flop #(.Park(1'b1)) u_cka  (.clk, .en, .q(cka[k]),  .d((ring[k][0] | cka[k])  & ~ring[k][7]));
+    output_flop #(.Park(1'b1)) u_ckb  (.clk, .en, .q(ckb[k]),  .d((ring[k][6] | ckb[k])  & ~ring[k][1]));
+    output_flop #(.Park(1'b0)) u_cka2 (.clk, .en, .q(cka2[k]), .d((ring[k][3] | cka2[k]) & ~ring[k][7]));
+    output_flop #(.Park(1'b1)) u_ckb2 (.clk, .en, .q(ckb2[k]), .d((ring[k][9] | ckb2[k]) & ~ring[k][1]));
+    output_flop #(.Park(1'b0)) u_ga   (.clk, .en, .q(ga[k]),   .d((ring[k][8] | ga[k])   & ~ring[k][11]));
+    output_flop #(.Park(1'b0)) u_gb   (.clk, .en, .q(gb[k]),   .d((ring[k][2] | gb[k])   & ~ring[k][5]));
+  end
+
+endmodule
+
+// Output flop, parked at Park while en is low: the kit's scan flop with its
+// scan input off. At the slow corner its Q settles within 0.75 ns, against
+// 0.82 ns for the plain reset flop and 1.16 ns for the plain set flop, and
+// no inverter follows it.
+module output_flop #(
+    parameter bit Park = 1'b0
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic d,
+    output logic q
+);
+
+  if (Park) begin : g_set
+    sky130_fd_sc_hd__sdfstp_1 u_flop (.CLK(clk), .D(d), .SCD(1'b0), .SCE(1'b0), .SET_B(en), .Q(q));
+  end else begin : g_reset
+    sky130_fd_sc_hd__sdfrtp_1 u_flop (.CLK(clk), .D(d), .SCD(1'b0), .SCE(1'b0), .RESET_B(en), .Q(q));
   end
 
 endmodule

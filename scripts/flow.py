@@ -16,10 +16,11 @@ REPORTS = WORK / "reports" / "sky130hd" / "sequencer" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sequencer" / "base"
 THREADS = "2"
 
-# Liberty and period of each corner: the VCO's top rate at slow_cold, and its
+# Liberty and period of each corner: the VCO's top rate under boost at
+# slow_cold (517.5 MHz, bench vco_top of benches/crossings.toml), and its
 # shortest slot after a boost edge at fast_hot
 CORNERS = [
-    ("slow", "sky130_fd_sc_hd__ss_100C_1v60.lib", 2.083),
+    ("slow", "sky130_fd_sc_hd__ss_100C_1v60.lib", 1.932),
     ("fast", "sky130_fd_sc_hd__ff_n40C_1v95.lib", 1.31),
 ]
 
@@ -66,6 +67,10 @@ def last_number(text, pattern, source):
 
 
 def orfs(env):
+    # The flow repairs against the slow corner's period, the one that binds:
+    # against the fast corner's, no slow path can be met and the repair only
+    # adds buffers and upsizes.
+    env = dict(env, PERIOD=str(CORNERS[0][2]))
     make = ["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={DESIGN / 'config.mk'}",
             f"WORK_HOME={WORK}", f"NUM_CORES={THREADS}"]
     run(make + ["finish"], env, WORK / "make_finish.log")

@@ -1,6 +1,8 @@
 # sequencer to sky130_fd_sc_hd cells
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
+# the kit cells that the RTL instantiates
+yosys read_liberty -lib $liberty
 yosys read_verilog -sv rtl/sequencer.sv
 yosys synth -top sequencer -flatten
 yosys dfflibmap -liberty $liberty

@@ -1,9 +1,12 @@
 # sequencer constraints, for the flow and for timing one corner at a time
 source /opt/signoff/sdc.tcl
 
-# The flow repairs against the shortest slot, 1.31 ns after a boost edge at
-# fast_hot; the per-corner timing sets PERIOD to each corner's own.
-set period [expr {[info exists ::env(PERIOD)] ? $::env(PERIOD) : 1.31}]
+# PERIOD is set by scripts/flow.py: the slow corner's for the flow's repair,
+# and each corner's own for its timing.
+if {![info exists ::env(PERIOD)]} {
+  error "constraint.sdc: PERIOD is not set"
+}
+set period $::env(PERIOD)
 
 # clock
 create_clock -name clk -period $period [get_ports clk]

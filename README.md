@@ -111,8 +111,8 @@ The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 3f7c
 | window thresholds, 30 samples at tt (own rows) | -2 to -1%, 1.5 to 2.5% | boost -1.71 to -1.28%, stop 1.66 to 2.29% | | | met |
 | window threshold sigma, 30 samples (own rows) | at most 0.167% | boost 0.124%, stop 0.154% | | | met |
 | logic_errors, logic_x_after_reset (RTL and netlist, `make logic`) | 0, 0 | 0, 0 | | | met |
-| flow_setup_slack (slow Liberty at 2.083 ns, fast at 1.31 ns, 5% derate) | at least 0 | slow +0.020 ns, fast +0.324 ns | | | met |
-| flow_hold_slack | at least 0 | slow +0.723 ns, fast +0.225 ns | | | met |
+| flow_setup_slack (slow Liberty at 1.932 ns, the VCO's top under boost at slow_cold; fast at 1.31 ns; 5% derate) | at least 0 | slow +0.114 ns, fast +0.326 ns | | | met |
+| flow_hold_slack | at least 0 | slow +0.692 ns, fast +0.227 ns | | | met |
 | flow_violations (routing, antenna, KLayout DRC) | 0 | 0 | | | met |
 | model_startup_agreement (model against transistors) | at most 10% | 3.7% (0.82, 0.79 us) | 7.0% (1.36, 1.27 us) | 29.6% (0.60, 0.85 us) | not met |
 
@@ -152,7 +152,7 @@ make stage-next  # the next stage of the drawn-stage bench, again after each edi
 make test    # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
-Four more targets make the records outside CI that `doc/crossings.rst` keeps, from `benches/crossings.toml`: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make power-down` (VDDH removed with VOUT charged), `make noload-starts` and `make range-toggle`.
+Five more targets make the records outside CI that `doc/crossings.rst` keeps, from `benches/crossings.toml`: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make power-down` (VDDH removed with VOUT charged), `make noload-starts`, `make range-toggle` and `make vco-top` (the VCO's top under boost, whose slow_cold period the flow times).
 
 `make model` runs the model bench at tt, and `make model-records` then runs the model alone against load in both ranges with that run's parameters: VOUT's mean and ripple and the share of time the VCO runs, from 8 to 24 us after EN, into `doc/model_records.csv`. The committed file is from the tt run of the model bench reported above. Each run starts from a discharged output, not from the regulation bench's initial condition, so its means are not that bench's figures.
 
