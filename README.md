@@ -80,7 +80,7 @@ The model leaves out the filling of the stages' internal nodes in the first peri
 
 ## Results
 
-The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 3f7c9a0, in which every whole-circuit run simulates the drawn stage's extraction. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA on the schematic stage of commit 9285c4e (`make sim` repeats the run on the present design).
+The figures of `signoff/stimpump.toml` are from one `signoff run` of commit 3f7c9a0, in which every whole-circuit run simulates the drawn stage's extraction, except the flow rows, which are from `signoff sim signoff/stimpump.toml flow` of commit 15ebf90; that commit changed the sequencer's output flops and no circuit. Corners are tt (1.8 V, VDDH 3.3 V, 27 C), slow_cold (ss, 1.71 V, 3.0 V, -20 C, res and cap high) and fast_hot (ff, 1.89 V, 3.6 V, 85 C, res and cap low). The waveform below is the regulation run at tt, 9.0 V and 1 mA on the schematic stage of commit 9285c4e (`make sim` repeats the run on the present design).
 
 ![VOUT and stage clocks at tt](doc/vout_tt.png)
 
