@@ -160,7 +160,7 @@ Five more targets make the records outside CI that `doc/crossings.rst` keeps, fr
 
 ## CPU time
 
-CPU minutes of each bench in the `signoff run` of commit 3f7c9a0, from its run folders' times (every ngspice run is single-threaded), with eight runs at once on this 8-core machine. The whole run took 131 CPU-minutes (`time`, user and system) and 19.4 minutes. `signoff run signoff/pump_stage.toml` takes under a minute. The clean-clone `bash .ci/run` of commit 2b7ebd1 took 178 CPU-minutes and 28.2 minutes, over the 150 CPU-minutes a 2-core machine allows (`ci_two_cores` in `signoff/pending`).
+CPU minutes of each bench in the `signoff run` of commit 3f7c9a0, from its run folders' times (every ngspice run is single-threaded), with eight runs at once on this 8-core machine. The whole run took 131 CPU-minutes (`time`, user and system) and 19.4 minutes. `signoff run signoff/pump_stage.toml` takes under a minute. The clean-clone `bash .ci/run` of commit de6ce00 took 137 CPU-minutes and 20.7 minutes, and that of 2b7ebd1 178 and 28.2, against the 150 CPU-minutes a 2-core machine allows (`ci_two_cores` in `signoff/pending`).
 
 | bench | runs | simulated us per run | CPU minutes | longest run, minutes |
 |---|---|---|---|---|
