@@ -4,7 +4,8 @@ Records outside CI
 These are the runs that stimpump's signoff corners leave out: each block's
 shortest bench at the crossings of the specification's ranges, a power-down
 with a charged output, the no-load starts, a change of RANGE while enabled
-and the VCO's top under boost. Every figure comes from ``signoff sim benches/crossings.toml``.
+and the VCO's top under boost. Every figure comes from
+``signoff sim benches/crossings.toml``.
 The window comparator, the power-down and the range change were run on the
 circuit of commit 3ded8ac, and the no-load starts on commit 5146c80 (Gear
 integration, trtol 3, 10 ns steps while the VCO idles), with the drawn

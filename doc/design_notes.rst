@@ -586,8 +586,8 @@ Timed at the budget, not at the VCO's top
    1.17 ns before the flop (-0.642 ns). The flow now repairs against the slow
    corner's period, to 0.1 ns of slack: the first RTL then reaches
    -0.002 ns, and with every output from a kit scan flop (set or reset, scan
-   input off) the slack is +0.114 ns, +0.048 ns at 1.866 ns, the shortest
-   single period of a whole-circuit start-up at slow_cold.
+   input off) the slack is +0.114 ns, and +0.048 ns timed at 1.866 ns (3.4%
+   shorter).
 
 Model
 -----

@@ -37,11 +37,11 @@ def netlists():
         raise Failure(f"{NETLIST.relative_to(ROOT)} is missing, make rtl builds it")
     if RTL.stat().st_mtime > NETLIST.stat().st_mtime:
         raise Failure(f"{NETLIST.relative_to(ROOT)} is older than rtl/sequencer.sv, make rtl renews it")
-    # the RTL instantiates kit flops
-    cells = (cell_models(), ["-DFUNCTIONAL", "-DUNIT_DELAY=#0"])
+    # the RTL instantiates kit flops, so both take the cell models
+    models, defines = cell_models(), ["-DFUNCTIONAL", "-DUNIT_DELAY=#0"]
     return {
-        "rtl": (cells[0] + [RTL], cells[1]),
-        "gates": (cells[0] + [NETLIST], cells[1]),
+        "rtl": (models + [RTL], defines),
+        "gates": (models + [NETLIST], defines),
     }
 
 

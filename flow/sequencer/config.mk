@@ -16,8 +16,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
-# setup repaired to 0.1 ns of slack: single periods of a start-up run 3%
-# shorter than the VCO bench's top
+# setup repaired to 0.1 ns of slack, for single periods shorter than the VCO
+# bench's mean top period
 export SETUP_SLACK_MARGIN = 0.1
 
 # A set flop's rising Q takes 1.2 to 1.5 ns at the slow corner, twice a reset
