@@ -400,6 +400,25 @@ Top rate after boost's release
    VOUT at the end of a start-up. The gate is now discharged at once when
    boost falls.
 
+Light-load control at the 5.0 V step
+   At 5.0 V and 0.1 mA every packet trips stop, VOUT rides 1 to 4% above its
+   setting, and stop's sink and the amplifier take the compensation node on
+   down towards the light-load control, a decade of rate below the 1 mA one
+   (0.68 V against 0.79 V at fast_hot, 3 us after the release). Boost
+   steers the node back at about 3 V/us but does not take the ring to its
+   top at 5.0 V, so after a step 3 us into the light load (load-step deck
+   with tstep 5.3 us) the first packet came 85 ns after the step and VOUT
+   fell 6.07% at fast_hot (commit 533b6e2). Kicks held for the whole of
+   boost, which sink a fixed current from the ring's mirror: 0.25 IBIAS gave
+   3.91% at fast_hot and 4.44% at tt, 0.5 IBIAS 4.18 to 4.37% at fast_hot
+   over four step times, and one IBIAS 3.97 to 3.99% over three, but with
+   it a 5.0 V start-up at no load at fast_hot peaked at +7.71% (+5.70%
+   before) and sat at +5.7% 3 us after EN (a start-up run from a discharged
+   output, not kept as a bench). The kick of one IBIAS now ends within
+   boost, after 90 to 170 ns (an RC one-shot on boost): 3.99 to 4.01% at
+   fast_hot, 3.84% at tt and 3.43% at slow_cold, and that start-up peaks at
+   +5.66%.
+
 Loop bench
 ----------
 
@@ -513,6 +532,13 @@ Light-load wake overshoot
    low for a microsecond after closing (Tap low for a microsecond after
    closing). With that fixed, no wake trips boost at 0.1 mA, and what remains
    at 5.0 V is the size of each packet (3 to 4.5% of VOUT at light load).
+
+Step after a short stay only
+   The load-step deck stepped back to 1 mA 1.5 us after the release, while
+   the 5.0 V control node was still falling, and there the step passed with
+   4.03% at fast_hot. The 5.0 V step rows now also run the step 3 us after
+   the release (tstep 5.3 us). The settling script takes the release and the
+   step from the recorded load current, so the deck's times are stated once.
 
 Settling time as a lower bound
    Where VOUT was still outside 3% when a load-step window ended, the script

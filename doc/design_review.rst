@@ -267,3 +267,9 @@ Landed design
      - flow_setup_slack
      - Scan flops drive the ports; repair at the slow period. Fixed.
      - flow at the vco_top period
+   * - 28
+     - At 5.0 V and fast_hot a step 3 us into light load fell 6.07%; the
+       control sat a decade below the 1 mA rate.
+     - load_step_excursion_5v
+     - One-IBIAS ring kick, first 90 to 170 ns of 5.0 V boost. Fixed.
+     - load_step at 5.0 V, both step times

@@ -40,7 +40,7 @@ module stimpump (
   integer vco_count;
   real vco_control [0:TABLE-1];
   real vco_rate [0:TABLE-1];
-  real vco_top, vco_boost_top, vco_release_tau;
+  real vco_top, vco_boost_top, vco_release_tau, vco_kick_rate, vco_kick_time;
   real pump_slow_rate, pump_slow_charge, pump_rate_slope, pump_line_vout;
   integer pump_count;
   real pump_vout [0:TABLE-1];
@@ -56,7 +56,7 @@ module stimpump (
   // state
   logic range_q, align_q;
   logic wake, boost, stop, boost_seen, stop_seen, running;
-  real en_rise, boost_change, stop_change, boost_fall;
+  real en_rise, boost_change, stop_change, boost_rise, boost_fall;
   real tap, vctl, comp, amp_current, series_current, steer_current, sink_current, integrator_current, rate, phase;
   real pending, delivered, parked, divider_current, chain_level, chain_current;
   integer slot;
@@ -150,6 +150,7 @@ module stimpump (
     en_rise = 0.0;
     boost_change = 0.0;
     stop_change = 0.0;
+    boost_rise = -1.0;
     boost_fall = -1.0;
     comp = 0.0;
     vctl = 0.0;
@@ -194,7 +195,8 @@ module stimpump (
     // boost falls later than it rises, after the deep overdrive of a start-up
     if (boost != boost_seen && now - boost_change >= (boost ? boost_release_delay : boost_delay)) begin
       boost = boost_seen;
-      if (!boost) boost_fall = now;
+      if (boost) boost_rise = now;
+      else boost_fall = now;
     end
     trip = wake && (tap > vreg * (1.0 + stop_pct / 100.0));
     if (trip != stop_seen) begin
@@ -228,11 +230,12 @@ module stimpump (
     sink_current = stop ? uniform(comp, steer_first, steer_step, steer_count, range_q ? 4 : 6) : 0.0;
     comp = comp + (series_current + integrator_current + steer_current - sink_current) * STEP / comp_capacitance;
 
-    // VCO: boost takes it to the top in the 9.0 V range, from which it falls at once or with the block run's time constant; stop halts it
+    // VCO: boost takes it to the top in the 9.0 V range, from which it falls at once or with the block run's time constant,
+    // and adds the kick's rate for the kick's time at 5.0 V; stop halts it
     if (!wake || stop) rate = 0.0;
     else if (boost && range_q) rate = vco_boost_top;
     else begin
-      rate = vco_law(vctl);
+      rate = vco_law(vctl) + ((boost && now - boost_rise < vco_kick_time) ? vco_kick_rate : 0.0);
       if (range_q && boost_fall >= 0.0 && vco_release_tau > 0.0
           && vco_boost_top * $exp(-(now - boost_fall) / vco_release_tau) > rate)
         rate = vco_boost_top * $exp(-(now - boost_fall) / vco_release_tau);

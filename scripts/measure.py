@@ -77,14 +77,35 @@ def startup_time(time, vout, start, vset, stop=None, band_pct=2.0, hold=300e-9):
     return settle
 
 
+def load_events(time, load, edge_pct=2.0):
+    """Each change of the load between its two levels: the time it leaves the old level, and whether it rises."""
+    low, high = float(load.min()), float(load.max())
+    swing = high - low
+    if swing <= 1e-12:
+        raise MeasureError("the load current never changes, so there is no step or release")
+    upper = load > low + swing / 2
+    events = []
+    for index in np.nonzero(upper[1:] != upper[:-1])[0] + 1:
+        rises = bool(upper[index])
+        start = index - 1
+        # back to the last sample still within edge_pct of the swing from the old level
+        while start > 0 and abs(load[start] - (low if rises else high)) > swing * edge_pct / 100:
+            start -= 1
+        events.append((float(time[start]), rises))
+    return events
+
+
 def step(args):
-    time, (vout, setting) = read_wrdata(args.file, vectors=2)
+    time, (vout, setting, load) = read_wrdata(args.file, vectors=3)
     vset = float(setting[0])
-    events = [("", "step", args.step)]
-    if args.release is not None:
-        if args.release == args.step:
-            raise MeasureError("the step and the release can't come at the same time")
-        events.append(("release_", "release", args.release))
+    events = []
+    for start, rises in load_events(time, load):
+        prefix, event = ("", "step") if rises else ("release_", "release")
+        if any(name == event for _, name, _ in events):
+            raise MeasureError(f"the load has more than one {event}, and each figure names only one")
+        events.append((prefix, event, start))
+    if not any(event == "step" for _, event, _ in events):
+        raise MeasureError("the load never steps up")
     figures = {}
     if args.enable is not None:
         first = min(start for _, _, start in events)
@@ -104,6 +125,7 @@ def step(args):
             print(f"note: VOUT is still outside 3% when the {event} window ends, so {prefix}settle_us is not given")
         else:
             figures[f"{prefix}settle_us"] = settle
+    print("note: " + ", ".join(f"{event} at {start * 1e6:.4f} us" for _, event, start in events) + ", from the load current")
     return figures
 
 
@@ -186,10 +208,8 @@ def main(argv=None):
     one.add_argument("--stop", type=float, required=True, help="end of the aligned part, s")
     one.add_argument("--window", type=float, required=True, help="length of each judged part, s")
     one.set_defaults(run=peak)
-    two = commands.add_parser("step")
+    two = commands.add_parser("step", help="VOUT, its setting and the load current; the load's edges are the step and the release")
     two.add_argument("file")
-    two.add_argument("--step", type=float, required=True, help="time of the load step, s")
-    two.add_argument("--release", type=float, help="time of the load release, s")
     two.add_argument("--enable", type=float, help="time of the enable edge, for the start-up before the first load change, s")
     two.set_defaults(run=step)
     four = commands.add_parser("startup")

@@ -57,6 +57,9 @@ CURRENT_BELOW, CURRENT_ABOVE, CURRENT_STEP = 0.6, 0.3, 2e-3
 STEER_STOP, BOOST_RELEASE = 0.8e-6, 0.6e-6
 STEER_GRID = 0.01
 
+# 5.0 V kick run: boost rises after the wake, and the run ends this long after
+KICK_WINDOW = 200e-9
+
 # stop-side sink run: the node falls from SINK_FROM while stop is held from SINK_START
 SINK_FROM, SINK_START, SINK_STOP = 1.3, 20e-9, 1.5e-6
 
@@ -101,6 +104,28 @@ def vco_points(env):
         expected = rate / 2
     order = np.argsort(controls)
     return loop.rising_part(np.array(controls)[order], np.array(rates)[order])
+
+
+def kick(env):
+    """The VCO under boost in the 5.0 V range with its control at 0 V, where the kick alone runs it: its rate and how long it lasts."""
+    rise = loop.WAKE_MAX + loop.SETTLE
+    lines = loop.common(env) + [
+        "ibias vdd ibias 5u", "ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})", "ren en_src en 1k", "vctlsrc vctl 0 0",
+        f"vboost boost_src 0 pwl(0 0 {rise:.4e} 0 {rise + 0.2e-9:.4e} {{vdd}})", "rboost boost_src boost 1k",
+        *loop.logic("stop", 0), *loop.logic("rangeq", 0),
+        "* the bias diode sits in the amplifier", "vrefsrc vref 0 1.2",
+        "xamp vref vref spare boost stop rangeq ibias en vdd 0 error_amp", "cspare spare 0 1p",
+        "xvco vctl boost stop rangeq en ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
+        ".save v(clk) v(boost)", f".tran 20p {rise + KICK_WINDOW:.4e}"]
+    data = loop.run_raw(env["folder"], "kick_5v", lines)
+    edges = loop.crossings(data["time"], data["v(clk)"], env["vdd"] / 2)
+    edges = edges[edges > rise]
+    if edges.size < 3:
+        raise ModelError("the VCO did not run on the 5.0 V kick")
+    if edges[-1] > rise + KICK_WINDOW - 20e-9:
+        raise ModelError("the 5.0 V kick had not ended when its run did")
+    rate = (edges.size - 1) / (edges[-1] - edges[0])
+    return float(rate), float(edges[-1] - rise + 0.5 / rate)
 
 
 def window(env):
@@ -466,6 +491,7 @@ def corner_parameters(env):
     sink_low = sink_table(sinking(env, vreg, 0, "sink_5v"), values["comp_capacitance"])
     integrator_high = integrator(env, vreg)
     top, wake, release = boost_top(nine, env["vdd"])
+    kick_rate, kick_time = kick(env)
     ratio9, ratio5, string9, string5 = divider(env)
     park_first, park_current = park(env)
     charges, line, tau = pump(env, top)
@@ -483,6 +509,7 @@ def corner_parameters(env):
         "comp_capacitance": values["comp_capacitance"],
         "steer_first": float(grid[0]), "steer_step": STEER_GRID, "steer_count": len(grid),
         "vco_count": len(controls), "vco_top": float(rates.max()), "vco_boost_top": top, "vco_release_tau": release,
+        "vco_kick_rate": kick_rate, "vco_kick_time": kick_time,
         "pump_slow_rate": line.slow_rate, "pump_slow_charge": line.slow_charge, "pump_rate_slope": line.slope,
         "pump_line_vout": SETTING, "pump_count": len(PUMP_VOUTS),
         "main_share": MAIN_SHARE, "transfer_tau": tau,
@@ -494,7 +521,7 @@ def corner_parameters(env):
               "pump_vout": PUMP_VOUTS, "pump_top_charge": charges, "park_current": park_current}
     write_parameters(folder / "stimpump_parameters.svh", {"scalars": scalars, "tables": tables})
     print(f"note: VCO {', '.join(f'{c:.2f} V {r / 1e6:.1f}' for c, r in zip(controls, rates))} MHz, boost top "
-          f"{top / 1e6:.1f} MHz falling with {release * 1e9:.1f} ns after boost, wake {wake * 1e9:.1f} ns")
+          f"{top / 1e6:.1f} MHz falling with {release * 1e9:.1f} ns after boost, 5.0 V kick {kick_rate / 1e6:.1f} MHz for {kick_time * 1e9:.1f} ns, wake {wake * 1e9:.1f} ns")
     print(f"note: pump at the top rate {', '.join(f'{v:g} V {q * 12e12:.1f}' for v, q in zip(PUMP_VOUTS, charges))} pC per "
           f"stage period, {line.slow_charge * 12e12:.1f} pC at half the rate, transfer {tau * 1e9:.2f} ns")
     print(f"note: window {comparator['boost_threshold_pct']:.2f}% / {comparator['stop_threshold_pct']:.2f}%, boost falls "

@@ -49,9 +49,24 @@ XBIP boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XBDIS bst_g boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Boost takes the ring to its top rate only in the 9.0 V range. At 5.0 V each packet is
 * about 3% of the output, and a burst at the top rate put four of them past the stop
-* threshold before the comparator could halt it, so there boost only steers.
+* threshold before the comparator could halt it, so there boost steers and adds the kick.
 XMBST x bst_g bst_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBSR bst_s rangeq c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5.0 V kick
+* For the first 90 to 170 ns of boost at 5.0 V the ring's mirror also sinks one IBIAS,
+* about twice the 1 mA control current, so a step from light load finds the ring fast at
+* once while the steering raises the node from the light-load control a decade below.
+* It ends before a start-up's boost does; a kick held through boost overshot.
+XKRN rangeq_b rangeq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKRP rangeq_b rangeq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRK boost kd vss sky130_fd_pr__res_xhigh_po w=0.35 l=110  $ 800 kohm
+XCK kd vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 89 fF
+XKDN kd_b kd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKDP kd_b kd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1 x ibias k1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same device as the IBIAS diode
+XMK2 k1 boost k2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK3 k2 rangeq_b k3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK4 k3 kd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCL1 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two copies of the IBIAS diode, 10 uA clamp
 XMCL2 c ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD x x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.25 mirrors within 10% over Vsd, l=0.15 does not

@@ -9,6 +9,15 @@ def write_wrdata(path, time, *vectors):
     path.write_text("\n".join(" ".join(f"{t:.9e} {v[i]:.9e}" for v in vectors) for i, t in enumerate(time)) + "\n")
 
 
+def load(time, step, release=None, light=0.1e-3, heavy=1e-3, edge=10e-9):
+    """The load current of the load-step deck: a step from light to heavy and a release back, each over 10 ns."""
+    changes = sorted([(step, light, heavy)] + ([(release, heavy, light)] if release is not None else []))
+    current = np.full(time.size, changes[0][1])
+    for start, before, after in changes:
+        current = np.where(time >= start, np.interp(time, [start, start + edge], [before, after]), current)
+    return current
+
+
 def test_moving_average_of_a_short_pulse():
     time = np.array([0, 10e-9, 10e-9, 11e-9, 11e-9, 30e-9])
     current = np.array([0, 0, 10e-3, 10e-3, 0, 0])
@@ -49,8 +58,8 @@ def test_settling_after_a_dip():
 def test_step_reads_the_setting_from_the_file(tmp_path, capsys):
     time = np.linspace(0, 3e-6, 301)
     vout = np.where(time > 2e-6, 4.6, 5.0)
-    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "1.5e-6"]) == 0
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 5.0), load(time, 1.5e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt")]) == 0
     out = capsys.readouterr().out
     assert "excursion_pct = 8" in out and "settle_us is not given" in out and "settle_us =" not in out
 
@@ -60,9 +69,10 @@ def test_missing_file_fails(capsys):
     assert "can't read" in capsys.readouterr().err
 
 
-def test_garbled_file_fails(capsys):
-    assert measure.main(["step", str(CASES / "garbled_wrdata.txt"), "--step", "0"]) == 1
-    assert "garbled_wrdata.txt:2" in capsys.readouterr().err
+def test_garbled_file_fails(tmp_path, capsys):
+    (tmp_path / "v.txt").write_text("0 9 0 9 0 1e-3\n1e-9 9 1e-9 abc 1e-9 1e-3\n")
+    assert measure.main(["step", str(tmp_path / "v.txt")]) == 1
+    assert "v.txt:2" in capsys.readouterr().err
 
 
 def test_window_outside_the_run_fails(tmp_path, capsys):
@@ -85,8 +95,8 @@ def step_and_release(dip, rise):
 @pytest.mark.parametrize("dip, rise", [(0.5, 0.3), (0.3, 0.5)])
 def test_step_and_release_are_judged_apart(tmp_path, capsys, dip, rise):
     time, vout = step_and_release(dip, rise)
-    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "1e-6", "--release", "2e-6"]) == 0
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), load(time, 1e-6, release=2e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(figures["excursion_pct"]) == pytest.approx(dip / 9 * 100, rel=1e-3)
     assert float(figures["release_excursion_pct"]) == pytest.approx(rise / 9 * 100, rel=1e-3)
@@ -110,8 +120,8 @@ def start_release_step(rise, dip, start_level=9.0):
 @pytest.mark.parametrize("rise, dip", [(0.5, 0.3), (0.3, 0.5)])
 def test_release_before_the_step_with_the_startup(tmp_path, capsys, rise, dip):
     time, vout = start_release_step(rise, dip)
-    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "10e-9"]) == 0
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), load(time, 3.8e-6, release=2.3e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--enable", "10e-9"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     # the ramp reaches 8.82 V at 10 ns plus 8.82/9 of 0.79 us
     assert float(figures["startup_us"]) == pytest.approx(8.82 / 9 * 0.79, abs=2e-3)
@@ -126,16 +136,35 @@ def test_startup_before_the_release_needs_its_hold(tmp_path, capsys):
     # 9.3 V after the ramp, falling back inside 2% (9.18 V) only at 2.2 us, 100 ns before the release
     time, vout = start_release_step(0.3, 0.3, start_level=9.3)
     vout = np.where((time > 0.8e-6) & (time < 2.3e-6), np.interp(time, [0.8e-6, 2.2e-6, 2.3e-6], [9.3, 9.18, 9.17]), vout)
-    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "10e-9"]) == 0
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), load(time, 3.8e-6, release=2.3e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--enable", "10e-9"]) == 0
     out = capsys.readouterr().out
     assert "under the 300 ns" in out and "startup_us =" not in out and "release_settle_us =" in out
 
 
+def test_events_come_from_the_load(tmp_path, capsys):
+    # the step 3 us after the release, as the long 5.0 V case of the load-step bench
+    time = np.linspace(0, 6.1e-6, 6101)
+    write_wrdata(tmp_path / "v.txt", time, np.full(time.size, 5.0), np.full(time.size, 5.0), load(time, 5.3e-6, release=2.3e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt")]) == 0
+    assert "release at 2.3000 us, step at 5.3000 us" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("current, says", [(lambda time: np.full(time.size, 1e-3), "never changes"),
+                                           (lambda time: np.interp(time, [0, 1e-6, 1.01e-6, 1.5e-6, 1.51e-6, 2e-6, 2.01e-6],
+                                                                   [1e-3, 1e-3, 0.1e-3, 0.1e-3, 1e-3, 1e-3, 0.1e-3]),
+                                            "more than one release")])
+def test_a_load_without_one_step_fails(tmp_path, capsys, current, says):
+    time = np.linspace(0, 3e-6, 3001)
+    write_wrdata(tmp_path / "v.txt", time, np.full(time.size, 9.0), np.full(time.size, 9.0), current(time))
+    assert measure.main(["step", str(tmp_path / "v.txt")]) == 1
+    assert says in capsys.readouterr().err
+
+
 def test_enable_after_a_load_change_fails(tmp_path, capsys):
     time, vout = start_release_step(0.3, 0.3)
-    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0))
-    assert measure.main(["step", str(tmp_path / "v.txt"), "--step", "3.8e-6", "--release", "2.3e-6", "--enable", "2.5e-6"]) == 1
+    write_wrdata(tmp_path / "v.txt", time, vout, np.full(time.size, 9.0), load(time, 3.8e-6, release=2.3e-6))
+    assert measure.main(["step", str(tmp_path / "v.txt"), "--enable", "2.5e-6"]) == 1
     assert "before the load changes" in capsys.readouterr().err
 
 
