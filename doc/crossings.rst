@@ -214,10 +214,15 @@ setting  start  mean (%)   period (us)  largest after the first (%)  highest (%)
 =======  =====  =========  ===========  ===========================  ===========  ==========
 
 At 5.0 V both starts settle to a no-load mean over 3%, as the regulation
-bench finds at fast_hot (+3.51%), because each packet is about 4.5% of
-VOUT. The trapezoidal rule had stopped these two runs with "timestep too
-small" in the sequencer's output bridge. On commit 09d083f, before the
-divider and window changes, the start from 3% low burst to +15.4%.
+bench finds at fast_hot (+3.51%), because each packet is about 4.5% of VOUT.
+The trapezoidal rule had stopped these two runs with "timestep too small" in
+the sequencer's output bridge. On commit 09d083f, before the divider and
+window changes, the start from 3% low burst to +15.4%. On the circuit of
+commit 501a0dc, with the 5.0 V kick, the start from 3% low was run again
+alone (``signoff sim benches/crossings.toml noload_start --corner fast_hot
+--at vset=5 --at offset=-3``): mean +3.16%, largest after the first 5.46%,
+highest +8.62%, since the wake's boost now kicks the ring and its burst ends
+higher.
 
 At 9.0 V both starts settle to the no-load mean of about +2%. From 3% low the
 wake's boost burst takes VOUT to +6.9%, and the divider's current brings it

@@ -46,7 +46,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one ``signoff run signoff/stimpump.toml`` of
-commit 3f7c9a0 at the three corners tt (27 C, VDDH 3.3 V), slow_cold (ss,
+commit 501a0dc at the three corners tt (27 C, VDDH 3.3 V), slow_cold (ss,
 -20 C, 3.0 V) and fast_hot (ff, 85 C, 3.6 V). The pump stages are simulated
 from the drawn stage's extraction and the other blocks from their
 schematics. Minimum and maximum are over the corners and typical is tt. A
@@ -56,36 +56,43 @@ figure in bold is outside the specification's limit and is listed in
 ================================  ================  ===========  ===========  ===========  ==========
 parameter                         condition         min          typ          max          limit
 ================================  ================  ===========  ===========  ===========  ==========
-VOUT error, 9.0 V                 1 mA              -1.81%       -1.16%       -0.33%       within 3%
-VOUT error, 9.0 V                 no load           +1.56%       +2.16%       +2.45%       within 3%
-VOUT error, 5.0 V                 1 mA              +0.13%       +1.30%       +2.15%       within 3%
-VOUT error, 5.0 V                 no load           +2.48%       +2.48%       **+3.45%**   within 3%
+VOUT error, 9.0 V                 1 mA              -1.81%       -1.14%       -0.29%       within 3%
+VOUT error, 9.0 V                 no load           +1.45%       +2.18%       +2.45%       within 3%
+VOUT error, 5.0 V                 1 mA              -0.34%       +1.44%       +2.17%       within 3%
+VOUT error, 5.0 V                 no load           +2.47%       +2.47%       **+3.45%**   within 3%
 setpoint error, 30 samples        tt, both ranges   -1.84%                    +1.32%       within 3%
 efficiency                        9.0 V, 1 mA       43.3%        43.7%        44.0%        40% min
-ripple, peak to peak              9.0 V, 1 mA       73 mV        73 mV        137 mV       250 mV max
+ripple, peak to peak              9.0 V, 1 mA       75 mV        75 mV        134 mV       250 mV max
 start-up to within 2%             9.0 V, 9 kohm     0.79 us      0.79 us      1.27 us      2 us max
 start-up to within 2%             9.0 V, 1 mA       0.84 us      0.84 us      1.38 us      2 us max
-peak VDDH current ratio           9.0 V, 1 mA       0.508        0.596        **0.792**    0.70 max
-step excursion, 0.1 to 1 mA       9.0 V             2.90%        2.90%        3.09%        5% max
+peak VDDH current ratio           9.0 V, 1 mA       0.509        0.580        **0.786**    0.70 max
+step excursion, 0.1 to 1 mA       9.0 V             2.93%        2.93%        3.09%        5% max
 step settling to 3%               9.0 V             0            0            0.12 us      1.5 us max
-step excursion, 0.1 to 1 mA       5.0 V             3.73%        3.73%        4.03%        5% max
-step settling to 3%               5.0 V             0.13 us      0.15 us      0.17 us      1.5 us max
-release excursion, 1 to 0.1 mA    9.0 V             2.25%        2.86%        2.94%        5% max
+step excursion, 0.1 to 1 mA       5.0 V, 1.5 us     3.10%        3.41%        3.49%        5% max
+step settling to 3%               5.0 V, 1.5 us     0.07 us      0.15 us      0.15 us      1.5 us max
+step excursion, 0.1 to 1 mA       5.0 V, 3 us       3.42%        3.83%        3.99%        5% max
+step settling to 3%               5.0 V, 3 us       0.08 us      0.10 us      0.10 us      1.5 us max
+release excursion, 1 to 0.1 mA    9.0 V             2.24%        2.86%        2.88%        5% max
 release settling to 3%            9.0 V             0            0            0            1.5 us max
-release excursion, 1 to 0.1 mA    5.0 V             3.34%        4.83%        4.89%        5% max
-release settling to 3%            5.0 V             1.19 us      1.46 us      1.46 us      1.5 us max
+release excursion, 1 to 0.1 mA    5.0 V             3.42%        4.23%        4.996%       5% max
+release settling to 3%            5.0 V             1.36 us      1.36 us      1.47 us      1.5 us max
 supply current, EN = 0            tt                             0.13 uA                   1 uA max
 supply current, no load           tt, 9.0 V                      106.8 uA                  150 uA max
-largest gate oxide voltage        VDDH 3.6 V        5.07 V       5.22 V       5.29 V       5.5 V max
+largest gate oxide voltage        VDDH 3.6 V        5.08 V       5.23 V       5.36 V       5.5 V max
 largest drain-source voltage      VDDH 3.6 V        5.23 V       5.45 V       5.65 V       10.5 V max
-loop phase margin                 0.1 and 1 mA      50.9 deg     55.1 deg     55.1 deg     45 deg min
+loop phase margin                 0.1 and 1 mA      50.9 deg     55.4 deg     55.4 deg     45 deg min
 ================================  ================  ===========  ===========  ===========  ==========
 
 A start-up time is the time after the EN edge from which VOUT stays within
 2% of 9.0 V, counted only where VOUT then holds the band for 300 ns. The
 start-up into 1 mA uses a current load. The release and the step follow a
 start-up into 1 mA, the release at 2.3 us and the step back to 1 mA at
-3.8 us. The peak VDDH current ratio is the largest 2 ns average of the VDDH
+3.8 us; at 5.0 V the step also comes at 5.3 us, and the condition gives
+the time spent at 0.1 mA before the step. The 5.0 V release figures hold only for
+the release at 2.3 us watched until the step at 3.8 us: watched until
+5.3 us, VOUT leaves 3% again up to 2.93 us after the release, and at
+fast_hot it is still outside 3% at the step, so after a longer stay at
+light load the 5.0 V output does not settle within 1.5 us at any corner. The peak VDDH current ratio is the largest 2 ns average of the VDDH
 current with the stages staggered over the same with ALIGN = 1. At 5.0 V
 and light load each charge packet is 3 to 4.5% of VOUT, which sets the
 5.0 V no-load miss and the 5.0 V release's small margins.
@@ -131,7 +138,7 @@ its model bench run (``make model-records``, ``doc/model_records.csv``). Each
 run starts from a discharged output and averages from 8 to 24 us, so the
 means are not the regulation bench's figures, and these curves have not been
 compared with transistor runs. The model's start-up agrees with the
-transistors within 3.7% at tt and 7.0% at slow_cold, and misses at fast_hot
+transistors within 3.2% at tt and 6.9% at slow_cold, and misses at fast_hot
 (0.60 against 0.85 us), which ``signoff/pending`` lists.
 
 .. image:: datasheet/model_load.png

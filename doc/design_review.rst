@@ -273,3 +273,9 @@ Landed design
      - load_step_excursion_5v
      - One-IBIAS ring kick, first 90 to 170 ns of 5.0 V boost. Fixed.
      - load_step at 5.0 V, both step times
+   * - 29
+     - The 5.0 V release settling was documented as met; it holds only until
+       the step 1.5 us later: watched 3 us, VOUT leaves 3% at every corner.
+     - documents
+     - Narrowed; listed under light_load_packets.
+     - load_step, 5.0 V, tstep 5.3 us
