@@ -73,14 +73,14 @@ def frequency(time, clock_signal, threshold, start):
     return (times.size - 1) / (times[-1] - times[0])
 
 
-def vco_rate(folder, env, index, vctl, expected, boost=0, rangeq="{vdd}"):
+def vco_rate(folder, env, index, vctl, expected):
     """Slot rate at a held control voltage, in a window of about twelve expected periods after the wake delay."""
     window = min(max(12 / expected, 100e-9), 2e-6)
     step = min(max(1 / (50 * expected), 50e-12), 1e-9)
     stop = WAKE_MAX + SETTLE + window
     lines = common(env) + [
         "ibias vdd ibias 5u", "ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})", "ren en_src en 1k", f"vctlsrc vctl 0 {vctl}",
-        *logic("boost", boost), *logic("stop", 0), *logic("rangeq", rangeq),
+        *logic("boost", 0), *logic("stop", 0), *logic("rangeq", "{vdd}"),
         "* the bias diode sits in the amplifier", "vrefsrc vref 0 1.2",
         "xamp vref vref spare boost stop rangeq ibias en vdd 0 error_amp", "cspare spare 0 1p",
         "xvco vctl boost stop rangeq en ibias clk wake vdd 0 vco", "cclk clk 0 20f", "cwake wake 0 20f",
